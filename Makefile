@@ -1,0 +1,79 @@
+CELLS := esthold_celem2_1 esthold_maj3_1
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+HDL21_VENV := build/venv-hdl21
+HDL21_STAMP := $(HDL21_VENV)/installed
+VENV := build/venv
+VENV_STAMP := $(VENV)/installed
+
+CDL := $(CELLS:%=build/cdl/%.cdl)
+STICK := $(CELLS:%=build/stick/%.json)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+ESTHOLD_SOURCES := $(wildcard esthold/*.py esthold/*/*.py)
+
+.DEFAULT_GOAL := all
+.DELETE_ON_ERROR:
+.PHONY: all venvs netlists sticks lefs views unit test clean
+
+# VENVS
+venvs: $(HDL21_STAMP) $(VENV_STAMP)
+
+$(HDL21_STAMP):
+	python3 -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/python -m pip install hdl21==7.0.0 ihp-hdl21==7.0.0 pytest
+	touch $@
+
+$(VENV_STAMP): pyproject.toml
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -e . pytest
+	touch $@
+
+# NETLIST
+netlists: $(CDL) $(STICK)
+
+build/cdl/%.cdl build/stick/%.json: cells/%.py cells/blocks.py cells/netlist.py layout/plan.py $(HDL21_STAMP)
+	mkdir -p build/cdl build/stick
+	$(HDL21_VENV)/bin/python -m cells.netlist $* --out build
+
+# STICK
+sticks: $(GDS)
+
+build/gds/%.gds: build/stick/%.json layout/stick.py layout/plan.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/stick.py -rd input=$< -rd output=$@
+
+# ABSTRACT
+lefs: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds build/stick/%.json $(ESTHOLD_SOURCES) $(VENV_STAMP)
+	mkdir -p build/lef
+	$(VENV)/bin/esthold lef $< --cell $* --stick build/stick/$*.json --out $@
+
+# ALL CELLS
+all: venvs $(CDL) $(GDS) $(LEF)
+	@for cell in $(CELLS); do \
+	  echo "built $$cell: build/cdl/$$cell.cdl build/gds/$$cell.gds build/lef/$$cell.lef"; \
+	done
+
+# COMMITTED VIEWS
+views: $(CDL) $(LEF)
+	cp $(CDL) cdl/
+	cp $(LEF) lef/
+
+# TESTS
+unit: venvs
+	$(VENV)/bin/python -m pytest -q tests
+
+# Run signoff even when the unit tests fail so that one run shows both, then fail.
+test: all
+	@status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	signoff run signoff/esthold.toml || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,9 @@
+"""Bad: imports a module that is missing."""
+
+import hdl21 as h
+
+from cells.no_such_blocks import Inv  # noqa: F401
+
+columns = []
+groups = {}
+copies = {}

@@ -1,0 +1,19 @@
+"""Bad: an explicit left net that is neither the drain nor the source."""
+
+import hdl21 as h
+
+from cells.blocks import Inv, InvParams
+
+
+@h.module
+class bad_left_net:
+    Y = h.Output()
+    A = h.Input()
+    VDD, VSS = h.Inouts(2)
+    out = Inv(InvParams(wn=0.74, wp=1.12, ln=0.13, lp=0.13))(i=A, o=Y, VDD=VDD, VSS=VSS)
+
+
+module = bad_left_net
+columns = [(("Mout_n", "A"), "Mout_p")]
+groups = {}
+copies = {}

@@ -1,0 +1,5 @@
+"""Bad: declares columns but no `module`."""
+
+columns = [("Mout_n", "Mout_p")]
+groups = {}
+copies = {}

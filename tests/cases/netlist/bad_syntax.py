@@ -1,0 +1,7 @@
+"""Bad: a syntax error."""
+
+import hdl21 as h
+
+columns = [("Mout_n", "Mout_p")
+groups = {}
+copies = {}

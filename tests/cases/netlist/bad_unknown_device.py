@@ -1,0 +1,19 @@
+"""Bad: a column names a device that does not exist (Mout_q)."""
+
+import hdl21 as h
+
+from cells.blocks import Inv, InvParams
+
+
+@h.module
+class bad_unknown_device:
+    Y = h.Output()
+    A = h.Input()
+    VDD, VSS = h.Inouts(2)
+    out = Inv(InvParams(wn=0.74, wp=1.12, ln=0.13, lp=0.13))(i=A, o=Y, VDD=VDD, VSS=VSS)
+
+
+module = bad_unknown_device
+columns = [("Mout_n", "Mout_q")]
+groups = {}
+copies = {}

@@ -1,0 +1,19 @@
+"""Bad: a block built without its NMOS width (InvParams has no default for it)."""
+
+import hdl21 as h
+
+from cells.blocks import Inv, InvParams
+
+
+@h.module
+class bad_width_missing:
+    Y = h.Output()
+    A = h.Input()
+    VDD, VSS = h.Inouts(2)
+    out = Inv(InvParams(wp=1.12, ln=0.13, lp=0.13))(i=A, o=Y, VDD=VDD, VSS=VSS)
+
+
+module = bad_width_missing
+columns = [("Mout_n", "Mout_p")]
+groups = {}
+copies = {}

@@ -1,0 +1,19 @@
+"""A good control cell: one inverter. The bad cases below differ from it in one thing."""
+
+import hdl21 as h
+
+from cells.blocks import Inv, InvParams
+
+
+@h.module
+class case_inv:
+    Y = h.Output()
+    A = h.Input()
+    VDD, VSS = h.Inouts(2)
+    out = Inv(InvParams(wn=0.74, wp=1.12, ln=0.13, lp=0.13))(i=A, o=Y, VDD=VDD, VSS=VSS)
+
+
+module = case_inv
+columns = [("Mout_n", "Mout_p")]
+groups = {}
+copies = {}

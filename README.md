@@ -1,0 +1,73 @@
+# Esthold
+
+Esthold is a set of KLayout decks, with Python drivers, that check what the IHP SG13G2 DRC and LVS decks do not check in hardened sequential cells. It comes with the proving library that the decks are run on. These are our own hardened cells, drawn in 3.78 um rows that abut `sg13g2_stdcell`, with every view a library user needs and a small routed block that uses them. The sign-off of the cells is the `signoff` command. Esthold adds the hardening checks and the upset benches on top of it.
+
+We write every cell as an Hdl21 netlist that tags its redundant storage nodes. The same netlist gives the CDL for LVS and the ordered device columns from which a stick-diagram step draws the layout with the kit's `SG13_dev` PCells.
+
+## Building and testing
+
+On a fresh machine, from the root of the checkout:
+
+    make
+    make test
+
+- `make` sets up both venvs, builds the netlist, layout and LEF of every cell and prints one line per cell with the CDL, GDS and LEF it built.
+- `make test` builds the same, runs the unit tests and then `signoff run signoff/esthold.toml`, whole.
+- `make views` copies the built CDL and LEF into `cdl/` and `lef/`, the committed views. Sign-off compares them with a fresh build.
+- `make clean` removes `build/`.
+
+`.ci/run` installs the Debian packages it needs, checks that the tools below are on the machine and then calls `make test`. It prints the minutes each stage took and the open list.
+
+## Sign-off
+
+`signoff` is a tool the project needs. It is on the machine at `/usr/local/bin/signoff` and is not part of the project. `signoff/esthold.limits.toml` is the locked specification and `signoff/esthold.toml` is our configuration.
+
+The last line of a run gives the verdict.
+
+| Last line | Meaning |
+|---|---|
+| `SIGNOFF PASS` | every check passed or had nothing to judge. Only this is signed off. |
+| `SIGNOFF OPEN` | every failing item stands as a row in `signoff/pending`, with its reason. CI prints that file. |
+| `SIGNOFF FAIL` or `SIGNOFF ERROR` | an item failed that no row covers, or the configuration cannot be read. `make test` fails. |
+
+No release is cut while `signoff/pending` holds a row.
+
+## Cells built so far
+
+| Cell | Function | Views built |
+|---|---|---|
+| `esthold_celem2_1` | dual-input inverting C-element with weak keeper | CDL, GDS, LEF |
+| `esthold_maj3_1` | three-input majority voter, Y = AB + BC + CA | CDL, GDS, LEF |
+
+The other cells, their Liberty, Verilog and datasheets, the decks, the upset benches and the routed block are rows in `signoff/pending`.
+
+## Netlist stack
+
+- The netlist step runs on ihp-hdl21 7.0.0 on Hdl21 7.0.0, both from PyPI, in `build/venv-hdl21`.
+- That stack served, so the fallback on `klayout.db` was not needed.
+- No package was refused.
+
+## Other tools
+
+These are on the machine and not part of the project.
+
+| Tool | Used for |
+|---|---|
+| KLayout with the kit's `SG13_dev` PCells | stick step, LEF abstract, decks |
+| ngspice | simulation, through `signoff` |
+| Magic | extraction, through `signoff` |
+| Netgen | LVS, through `signoff` |
+
+## Repository layout
+
+| Folder | Holds |
+|---|---|
+| `cells/` | Hdl21 netlists, shared sub-blocks and the netlist step |
+| `layout/` | stick planning and the stick step (KLayout Python) |
+| `esthold/` | Python package with the `esthold` command |
+| `cdl/`, `lef/` | committed views, generated |
+| `signoff/` | `esthold.toml`, `esthold.limits.toml` (locked) and `pending` |
+| `doc/` | engineering notes and `design_review.rst` |
+| `tests/` | unit tests, `cases/`, `fixtures/` and `faults/` |
+| `build/` | everything built, not committed |
+| `.ci/run` | the CI script |
