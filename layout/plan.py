@@ -1,5 +1,3 @@
-"""Column and track plan of a stick cell, shared by the netlist and stick steps."""
-
 import math
 
 # RULES (um)
@@ -136,7 +134,6 @@ def check(stick):
 
 # PLAN
 def plan(stick):
-    """Slots, strips, pads and tracks of one cell, in microns from the cell origin."""
     check(stick)
     devices = stick["devices"]
     columns = stick["columns"]
@@ -346,7 +343,7 @@ def band_of(side, width):
 
 
 def reach(pieces, net, y):
-    """Metal1 from a net's own piece to a via on track y, or (None, None) if another net is in the way."""
+    # Metal1 from the net's own piece to a via on track y, or (None, None) where another net is in the way
     mine = next(p for p in pieces if p[2] == net)
     low = min(mine[0], y - VIA_METAL1_HALF_HEIGHT)
     high = max(mine[1], y + VIA_METAL1_HALF_HEIGHT)
@@ -356,7 +353,3 @@ def reach(pieces, net, y):
         if low < other[1] + METAL1_SPACE - 1e-9 and other[0] < high + METAL1_SPACE - 1e-9:
             return None, None
     return snap(low), snap(high)
-
-
-def width_of(stick):
-    return plan(stick)["width"]

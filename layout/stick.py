@@ -35,7 +35,6 @@ def box(x1, y1, x2, y2):
 
 # ROW TEMPLATE
 def row_template(path):
-    """Rails, taps, wells and implants of the kit's row, as y ranges and x overhangs."""
     if not os.path.isfile(path):
         raise StickError(f"{path}: kit standard-cell GDS not found")
     kit = pya.Layout()
@@ -115,7 +114,7 @@ class Drawing:
     def pcell_box(self, pcell, layer):
         index = self.layout.find_layer(*LAYERS[layer])
         region = pya.Region(pcell.begin_shapes_rec(index)) if index is not None else pya.Region()
-        boxes = [p.bbox() for p in region.each()] if layer == "Activ" else [p.bbox() for p in region.each()]
+        boxes = [p.bbox() for p in region.each()]
         if not boxes:
             raise StickError(f"PCell {pcell.name} draws no {layer}")
         result = boxes[0]
@@ -242,7 +241,7 @@ def draw(stick, kit_gds):
     drawing.add("prBoundary", box(0, 0, width, stick_plan.HEIGHT))
 
     # METAL1 AND PINS
-    ports = [p for p in stick["ports"]]
+    ports = list(stick["ports"])
     for net, region in nets.items():
         region.merge()
         metal += region
@@ -266,7 +265,7 @@ def contact(drawing, x, y):
 
 
 def label_point(region, net):
-    """Centre of the largest rectangle of the net's Metal1, which always lies on the metal."""
+    # the centre of the largest rectangle always lies on the metal
     pieces = []
     for polygon in region.each():
         pieces.extend(polygon.decompose_trapezoids())
