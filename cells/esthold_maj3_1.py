@@ -1,17 +1,11 @@
-"""esthold_maj3_1: three-input majority gate, Y = AB + BC + CA.
-
-The mirror majority gate (10 devices) gives yb = not maj(A, B, C); an output
-inverter gives Y. 12 devices. Ports in the kit's order: Y A B C VDD VSS.
-"""
-
 import hdl21 as h
 
 from cells.blocks import Inv, InvParams, MajCore, StackParams
 
-# Sizes in microns.
+# Sizes in microns
 L = 0.13
-WN = 0.74  # every NMOS
-WP = 1.12  # every PMOS
+WN = 0.74
+WP = 1.12
 
 
 @h.module
@@ -29,12 +23,10 @@ class esthold_maj3_1:
 
 module = esthold_maj3_1
 
-# Stick columns, left to right, as (NMOS, PMOS) CDL device names. The strips
-# come out as
+# Columns and strips
 #   NMOS  Y | VSS | core_n1 | yb | core_n2 | VSS | core_n2
 #   PMOS  Y | VDD | core_p1 | yb | core_p2 | VDD | core_p2
-# The second core_n2 (core_p2) at the strip end is joined to the first by a
-# Metal2 track that the planner assigns.
+# The planner joins the two core_n2 and the two core_p2 strips on a Metal2 track.
 columns = [
     ("Mout_n", "Mout_p"),  # gate yb
     ("Mcore_na1", "Mcore_pa1"),  # gate A

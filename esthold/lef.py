@@ -280,7 +280,7 @@ def abstract(gds_path, cell_name, directions, directions_source="--directions"):
         "  SYMMETRY X Y ;",
         "  SITE CoreSite ;",
     ]
-    # signal pins in the order the directions give, which is the schematic's port order
+    # Keep signal pins in the order of the directions, which is the port order of the schematic.
     signals = [name for name in directions if name in pins and name not in SUPPLIES]
     signals += sorted(name for name in pins if name not in SUPPLIES and name not in signals)
     for name in signals + list(SUPPLIES):

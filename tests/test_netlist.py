@@ -1,10 +1,3 @@
-"""Tests of the netlist step, cells/netlist.py.
-
-These run under a Python without Hdl21 (build/venv): the netlist step itself
-runs through subprocess under build/venv-hdl21/bin/python. If that venv is
-missing every test here fails with the command that builds it.
-"""
-
 import ast
 import json
 import re
@@ -34,7 +27,6 @@ def hdl21_python():
 
 
 def run(args, out):
-    """Run the netlist step from the repository root; return the CompletedProcess."""
     return subprocess.run(
         [hdl21_python(), "-m", "cells.netlist", *args, "--out", str(out)],
         cwd=ROOT, capture_output=True, text=True, timeout=300,
@@ -42,11 +34,11 @@ def run(args, out):
 
 
 def files_under(folder):
-    return sorted(str(p.relative_to(folder)) for p in Path(folder).rglob("*") if p.is_file())
+    return sorted(str(path.relative_to(folder)) for path in Path(folder).rglob("*") if path.is_file())
 
 
 def constants(cell):
-    """Top-level NAME = number assignments of cells/CELL.py, read without importing it."""
+    """Read the size constants of a cell module without importing Hdl21."""
     tree = ast.parse((ROOT / "cells" / f"{cell}.py").read_text())
     found = {}
     for node in tree.body:
@@ -71,7 +63,7 @@ def built(tmp_path_factory):
     return out, result
 
 
-# ---------------------------------------------------------------- the two cells
+# THE TWO CELLS
 
 
 def test_both_cells_netlist(built):
@@ -111,14 +103,14 @@ def test_sizes_carry_u_and_equal_module(built, cell):
     for line in device_lines(cdl):
         name = line.split()[0]
         seen.add(name)
-        params = dict(tok.split("=", 1) for tok in line.split() if "=" in tok)
+        params = dict(word.split("=", 1) for word in line.split() if "=" in word)
         for key, const in zip(("w", "l"), sizes[name]):
             text = params[key]
             assert re.fullmatch(r"\d+(\.\d+)?u", text), f"{name} {key}={text} does not carry u"
             assert float(text[:-1]) == pytest.approx(consts[const], abs=1e-9), (
                 f"{name} {key}={text}, but {const} = {consts[const]} in cells/{cell}.py")
     assert seen == set(sizes), "device names as expected"
-    # every w= / l= anywhere in the file carries the unit
+    # every w and l in the file
     for match in re.finditer(r"\b([wl])=(\S*)", cdl):
         assert match.group(2).endswith("u") and len(match.group(2)) > 1, match.group(0)
 
@@ -182,9 +174,9 @@ def test_cdl_and_json_agree(built, cell):
     cdl = (out / "cdl" / f"{cell}.cdl").read_text()
     rows = {}
     for line in device_lines(cdl):
-        tok = line.split()
-        params = dict(t.split("=", 1) for t in tok[6:])
-        rows[tok[0]] = {"d": tok[1], "g": tok[2], "s": tok[3], "b": tok[4], "model": tok[5],
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words[6:])
+        rows[words[0]] = {"d": words[1], "g": words[2], "s": words[3], "b": words[4], "model": words[5],
                         "w": float(params["w"][:-1]), "l": float(params["l"][:-1])}
     assert set(rows) == set(stick["devices"])
     for name, row in rows.items():
@@ -210,7 +202,7 @@ def test_columns_and_strips(built, cell):
         assert strip == EXPECTED[cell]["strips"][side]
 
 
-# ---------------------------------------------------------------- test cells
+# TEST CELLS
 
 
 def test_good_case_cell(tmp_path):
@@ -230,11 +222,11 @@ def test_explicit_left_net(tmp_path):
     assert (first["p"]["left"], first["p"]["right"]) == ("VDD", "mid")
 
 
-# ---------------------------------------------------------------- bad input
+# BAD INPUT
 
 CASE_DIR = "tests/cases/netlist"
 BAD = [
-    # (id, arguments, file named in the message, problem named in the message)
+    # id, arguments, file named, problem named
     ("missing cell module", ["esthold_nosuchcell"], "cells/esthold_nosuchcell.py", r"no such cell module"),
     ("cell name that does not exist", ["nosuchcell", "--cells", CASE_DIR], f"{CASE_DIR}/nosuchcell.py",
      r"no such cell module"),

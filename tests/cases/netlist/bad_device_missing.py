@@ -1,5 +1,3 @@
-"""Bad: a device (Mout_p) is missing from the columns."""
-
 import hdl21 as h
 
 from cells.blocks import Inv, InvParams

@@ -1,5 +1,3 @@
-"""Bad: a device (Mout_n) is used in two columns."""
-
 import hdl21 as h
 
 from cells.blocks import Inv, InvParams

@@ -1,5 +1,3 @@
-"""Bad: imports a module that is missing."""
-
 import hdl21 as h
 
 from cells.no_such_blocks import Inv  # noqa: F401

@@ -1,5 +1,3 @@
-"""Bad: an explicit left net that is neither the drain nor the source."""
-
 import hdl21 as h
 
 from cells.blocks import Inv, InvParams

@@ -1,5 +1,3 @@
-"""Bad: declares `module` but no `columns`."""
-
 import hdl21 as h
 
 from cells.blocks import Inv, InvParams

@@ -1,5 +1,3 @@
-"""Bad for the planner (layout/plan.py): an NMOS wider than the NMOS band of the row."""
-
 import hdl21 as h
 
 from cells.blocks import Inv, InvParams
@@ -10,6 +8,7 @@ class bad_plan_wide:
     Y = h.Output()
     A = h.Input()
     VDD, VSS = h.Inouts(2)
+    # Make the NMOS wider than the NMOS band of the row.
     out = Inv(InvParams(wn=2.0, wp=1.12, ln=0.13, lp=0.13))(i=A, o=Y, VDD=VDD, VSS=VSS)
 
 

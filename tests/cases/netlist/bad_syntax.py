@@ -1,5 +1,3 @@
-"""Bad: a syntax error."""
-
 import hdl21 as h
 
 columns = [("Mout_n", "Mout_p")

@@ -1,5 +1,3 @@
-"""Bad: a column names a device that does not exist (Mout_q)."""
-
 import hdl21 as h
 
 from cells.blocks import Inv, InvParams

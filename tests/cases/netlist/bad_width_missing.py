@@ -1,5 +1,3 @@
-"""Bad: a block built without its NMOS width (InvParams has no default for it)."""
-
 import hdl21 as h
 
 from cells.blocks import Inv, InvParams

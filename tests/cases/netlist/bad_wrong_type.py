@@ -1,5 +1,3 @@
-"""Bad: the NMOS slot names a PMOS (and the PMOS slot an NMOS)."""
-
 import hdl21 as h
 
 from cells.blocks import Inv, InvParams

@@ -1,5 +1,3 @@
-"""A good control cell: one inverter. The bad cases below differ from it in one thing."""
-
 import hdl21 as h
 
 from cells.blocks import Inv, InvParams

@@ -1,6 +1,3 @@
-"""A good cell with an explicit left net: two inverters in a row, the first
-NMOS and PMOS turned with the rail on the left, the second left to the step."""
-
 import hdl21 as h
 
 from cells.blocks import Inv, InvParams
@@ -17,6 +14,7 @@ class case_left:
 
 
 module = case_left
+# Turn the first inverter with its rails on the left and leave the second to the step.
 columns = [(("Mone_n", "VSS"), ("Mone_p", "VDD")), ("Mtwo_n", "Mtwo_p")]
 groups = {}
 copies = {}
