@@ -10,10 +10,11 @@ INV_WN = 0.42  # x -> xb
 INV_WP = 0.42
 OUT_WN = 0.74  # xb -> Y
 OUT_WP = 1.12
-# Make the keeper long and narrow so that the stacks override it.
+# Make the keeper long and narrow so that the stacks override it. At L 0.50 um the PMOS stack
+# barely wins at the fs corner at -40 C (doc/sizing/celem2_keeper.md).
 KEEP_WN = 0.30
 KEEP_WP = 0.30
-KEEP_L = 0.50
+KEEP_L = 1.00
 
 
 # Function as in Table 1 of "A Low Power-Consumption Triple-Node-Upset-Tolerant Latch Design".
