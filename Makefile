@@ -42,9 +42,10 @@ build/cdl/%.cdl build/stick/%.json: cells/%.py cells/blocks.py cells/netlist.py 
 # STICK
 sticks: $(GDS)
 
+# Give each KLayout its own TMPDIR, since the kit's PCell library writes a fixed file name there at start-up.
 build/gds/%.gds: build/stick/%.json layout/stick.py layout/plan.py
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/stick.py -rd input=$< -rd output=$@
+	mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/stick.py -rd input=$< -rd output=$@
 
 # ABSTRACT
 lefs: $(LEF)

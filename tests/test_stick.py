@@ -19,7 +19,10 @@ PCELL_ONLY_LAYERS = [(5, 2), (8, 2), (63, 0), (51, 0), (40, 0)]
 def run_stick(source, target, klayout_path=KLAYOUT_PATH):
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH")
-    environment = dict(os.environ, KLAYOUT_PATH=klayout_path)
+    # the kit's PCell library writes a fixed file name in TMPDIR at start-up, so keep runs apart
+    private = Path(target).parent / "tmp"
+    private.mkdir(exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=klayout_path, TMPDIR=str(private))
     return subprocess.run(
         ["klayout", "-zz", "-r", str(ROOT / "layout" / "stick.py"),
          "-rd", f"input={source}", "-rd", f"output={target}"],

@@ -36,7 +36,7 @@ No release is cut while `signoff/pending` holds a row.
 
 | Cell | Function | Views built |
 |---|---|---|
-| `esthold_celem2_1` | dual-input inverting C-element with weak keeper | CDL, GDS, LEF |
+| `esthold_celem2_1` | dual-input inverting C-element with weak keeper, sized in `doc/sizing/celem2_keeper.md` | CDL, GDS, LEF |
 | `esthold_maj3_1` | three-input majority voter, Y = AB + BC + CA | CDL, GDS, LEF |
 
 The other cells, their Liberty, Verilog and datasheets, the decks, the upset benches and the routed block are rows in `signoff/pending`.
@@ -63,7 +63,7 @@ These are on the machine and not part of the project.
 | Folder | Holds |
 |---|---|
 | `cells/` | Hdl21 netlists, shared sub-blocks and the netlist step |
-| `layout/` | stick planning and the stick step (KLayout Python) |
+| `layout/` | stick planning and the stick step (KLayout Python), described in `doc/stick.md` |
 | `esthold/` | Python package with the `esthold` command |
 | `cdl/`, `lef/` | committed views, generated |
 | `signoff/` | `esthold.toml`, `esthold.limits.toml` (locked) and `pending` |
