@@ -146,6 +146,8 @@ def plan(stick):
     def length(column):
         return max(device(column, side)["l"] for side in SIDES if column[side])
 
+    gate_nets = {devices[column[side]["device"]]["g"] for column in columns for side in SIDES if column[side]}
+
     # diffusion terminal count per net and side
     terminals = {}
     for column in columns:
@@ -163,13 +165,12 @@ def plan(stick):
             return "break"
         net = left["right"]
         device_type = SIDE_TYPE[side]
-        inner = (net not in ports and net != RAILS[device_type]
+        inner = (net not in ports and net != RAILS[device_type] and net not in gate_nets
                  and terminals[(side, net)] == 2 and (("n" if side == "p" else "p"), net) not in terminals)
         return "series" if inner else "shared"
 
     # gate positions
     gates = []
-    slots = []
     x = 0.0
     for index, column in enumerate(columns):
         half = gate_to_contact(length(column))

@@ -35,6 +35,18 @@ def test_series_node_has_no_contact_and_closes_pitch():
     assert result["gates"][1] - result["gates"][0] == pytest.approx(0.48)
 
 
+def test_series_node_that_drives_a_gate_keeps_its_contact():
+    stick = load("stack2")
+    stick["devices"]["MN2"] = dict(type="nmos", model="sg13_lv_nmos", w=0.74, l=0.13, d="Z", g="n1", s="VSS", b="VSS")
+    stick["devices"]["MP2"] = dict(type="pmos", model="sg13_lv_pmos", w=1.12, l=0.13, d="Z", g="n1", s="VDD", b="VDD")
+    stick["columns"].append({"n": {"device": "MN2", "left": "VSS", "right": "Z"},
+                             "p": {"device": "MP2", "left": "VDD", "right": "Z"}})
+    result = plan.plan(stick)
+    series = [d for d in result["diffusions"] if d["net"] == "n1"]
+    assert [d["contact"] for d in series] == [True]
+    assert "n1" in result["routes"]
+
+
 def test_break_keeps_activ_space(inverter_pair):
     stick = copy.deepcopy(inverter_pair)
     # second inverter turned round: VSS no longer meets VSS

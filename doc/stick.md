@@ -45,7 +45,7 @@ A column is an object with keys `n` and `p`. Each is `null` or an object with `d
 ## Planning rules
 
 - Neighbouring devices on one side share a diffusion when the right net of the first is the left net of the second. Otherwise the strip breaks, with the active spacing between the two contacts.
-- A shared diffusion has no contact when its net has no other diffusion terminal, is no port and no rail. Where both sides of a place go without a contact, the gates close to 0.48 um, the poly pad spacing.
+- A shared diffusion has no contact when its net has no other diffusion terminal, drives no gate, and is no port and no rail. Where both sides of a place go without a contact, the gates close to 0.48 um, the poly pad spacing.
 - Gate to contacted diffusion is 0.365 um for a 0.13 um gate, so that a Via1 pad on one column and a plain Metal1 stripe on the next keep the Metal1 spacing. A longer gate moves its contacts out to keep the contact to gate spacing.
 - Metal1 runs vertically on each contacted diffusion and on each gate. A net with both diffusions of one place runs through the gap. An NMOS diffusion on `VSS` and a PMOS diffusion on `VDD` run to their rail.
 - An input pin's Metal1 covers its gate from the NMOS to the PMOS active area.
