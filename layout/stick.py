@@ -251,6 +251,9 @@ def draw(stick, kit_gds):
             drawing.add("Metal1.pin", piece)
             anchor = label_point(pya.Region(piece), net)
             drawing.add("Metal1.text", pya.Text(net, pya.Trans(anchor)))
+    metal.merge()
+    if metal.count() != sum(region.count() for region in nets.values()):
+        raise StickError(f"{stick['cell']}: Metal1 of two nets touches")
     for polygon in metal.each():
         drawing.add("Metal1", polygon)
     missing = [p for p in ports if p not in nets]
