@@ -114,13 +114,9 @@ class Drawing:
     def pcell_box(self, pcell, layer):
         index = self.layout.find_layer(*LAYERS[layer])
         region = pya.Region(pcell.begin_shapes_rec(index)) if index is not None else pya.Region()
-        boxes = [p.bbox() for p in region.each()]
-        if not boxes:
+        if region.is_empty():
             raise StickError(f"PCell {pcell.name} draws no {layer}")
-        result = boxes[0]
-        for b in boxes[1:]:
-            result += b
-        return result
+        return region.bbox()
 
     def clean_pcells(self):
         keep = {self.layout.find_layer(*LAYERS[name]) for name in KEEP_FROM_PCELL}
@@ -249,7 +245,7 @@ def draw(stick, kit_gds):
             # one piece carries the pin, the others join it through Metal2
             piece = max(region.each(), key=lambda p: (p.area(), -p.bbox().left))
             drawing.add("Metal1.pin", piece)
-            anchor = label_point(pya.Region(piece), net)
+            anchor = label_point(pya.Region(piece))
             drawing.add("Metal1.text", pya.Text(net, pya.Trans(anchor)))
     metal.merge()
     if metal.count() != sum(region.count() for region in nets.values()):
@@ -267,7 +263,7 @@ def contact(drawing, x, y):
     drawing.add("Cont", box(x - half, y - half, x + half, y + half))
 
 
-def label_point(region, net):
+def label_point(region):
     # the centre of the largest rectangle always lies on the metal
     pieces = []
     for polygon in region.each():

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "stick"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KLAYOUT_PATH = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout"
-PCELL_ONLY_LAYERS = [(5, 2), (8, 2), (63, 0), (51, 0), (40, 0)]
+PCELL_ONLY_LAYERS = [(5, 2), (63, 0), (51, 0), (40, 0)]
 
 
 def run_stick(source, target, klayout_path=KLAYOUT_PATH):
@@ -61,11 +61,9 @@ def test_pcells_leave_no_pin_text_or_marker(drawn):
     cell = drawn.top_cell()
     for layer, datatype in PCELL_ONLY_LAYERS:
         found = shapes(drawn, cell, layer, datatype)
-        if (layer, datatype) == (8, 2):
-            # only the cell's own pins remain
-            assert len(found) == 4
-        else:
-            assert not found, f"layer {layer}/{datatype} kept {len(found)} PCell shapes"
+        assert not found, f"layer {layer}/{datatype} kept {len(found)} PCell shapes"
+    # only the cell's own pins remain
+    assert len(shapes(drawn, cell, 8, 2)) == 4
 
 
 def test_every_port_has_one_label_on_its_pin(drawn):

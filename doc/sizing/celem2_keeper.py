@@ -58,30 +58,24 @@ FIRST_EVENT = 1e-9
 AFTER_HOLD = 5.5e-9
 AFTER_SWITCH = 1.5e-9
 
-CELL = """\
-.subckt celem2 a b y vdd vss keeper_n=0.30u keeper_p=0.30u keeper_l=0.50u inverter_n=0.42u inverter_p=0.42u
+STACK_AND_INVERTERS = """\
 XMP1 p1 a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 XMP2 x b p1 vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 XMN1 x a n1 vss sg13_lv_nmos w=0.74u l=0.13u ng=1
 XMN2 n1 b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
 XMN3 xb x vss vss sg13_lv_nmos w={inverter_n} l=0.13u ng=1
 XMP3 xb x vdd vdd sg13_lv_pmos w={inverter_p} l=0.13u ng=1
-XMN4 x xb vss vss sg13_lv_nmos w={keeper_n} l={keeper_l} ng=1
-XMP4 x xb vdd vdd sg13_lv_pmos w={keeper_p} l={keeper_l} ng=1
 XMN5 y xb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
 XMP5 y xb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+"""
+CELL = f"""\
+.subckt celem2 a b y vdd vss keeper_n=0.30u keeper_p=0.30u keeper_l=0.50u inverter_n=0.42u inverter_p=0.42u
+{STACK_AND_INVERTERS}XMN4 x xb vss vss sg13_lv_nmos w={{keeper_n}} l={{keeper_l}} ng=1
+XMP4 x xb vdd vdd sg13_lv_pmos w={{keeper_p}} l={{keeper_l}} ng=1
 .ends
 
 .subckt celem2_nokeeper a b y vdd vss inverter_n=0.42u inverter_p=0.42u
-XMP1 p1 a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
-XMP2 x b p1 vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
-XMN1 x a n1 vss sg13_lv_nmos w=0.74u l=0.13u ng=1
-XMN2 n1 b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
-XMN3 xb x vss vss sg13_lv_nmos w={inverter_n} l=0.13u ng=1
-XMP3 xb x vdd vdd sg13_lv_pmos w={inverter_p} l=0.13u ng=1
-XMN5 y xb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
-XMP5 y xb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
-.ends
+{STACK_AND_INVERTERS}.ends
 """
 
 
