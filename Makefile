@@ -1,4 +1,8 @@
-CELLS := esthold_celem2_1 esthold_maj3_1
+# Make reads a missing file as empty, so stop on an empty list.
+CELLS := $(strip $(file < cells/cells.txt))
+ifeq ($(CELLS),)
+$(error cells/cells.txt: missing or empty)
+endif
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
@@ -11,19 +15,20 @@ VENV_STAMP := $(VENV)/installed
 
 CDL := $(CELLS:%=build/cdl/%.cdl)
 STICK := $(CELLS:%=build/stick/%.json)
+PLAN := $(CELLS:%=build/plan/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 ESTHOLD_SOURCES := $(wildcard esthold/*.py esthold/*/*.py)
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all venvs netlists sticks lefs views unit test clean
+.PHONY: all venvs netlists plans sticks lefs planning views unit test clean
 
 # VENVS
 venvs: $(HDL21_STAMP) $(VENV_STAMP)
 
 $(HDL21_STAMP):
-	python3 -m venv $(HDL21_VENV)
+	python3.11 -m venv $(HDL21_VENV)
 	$(HDL21_VENV)/bin/python -m pip install hdl21==7.0.0 ihp-hdl21==7.0.0 pytest
 	touch $@
 
@@ -39,20 +44,27 @@ build/cdl/%.cdl build/stick/%.json: cells/%.py cells/blocks.py cells/netlist.py 
 	mkdir -p build/cdl build/stick
 	$(HDL21_VENV)/bin/python -m cells.netlist $* --out build
 
+# PLAN
+plans: $(PLAN)
+
+build/plan/%.json: build/stick/%.json layout/plan.py $(ESTHOLD_SOURCES) $(VENV_STAMP)
+	mkdir -p build/plan
+	$(VENV)/bin/python -m layout.plan $< --out $@
+
 # STICK
 sticks: $(GDS)
 
 # Give each KLayout its own TMPDIR, since the kit's PCell library writes a fixed file name there at start-up.
-build/gds/%.gds: build/stick/%.json layout/stick.py layout/plan.py
+build/gds/%.gds: build/plan/%.json layout/stick.py esthold/layers.py
 	mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/stick.py -rd input=$< -rd output=$@
 
 # ABSTRACT
 lefs: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds build/stick/%.json $(ESTHOLD_SOURCES) $(VENV_STAMP)
+build/lef/%.lef: build/gds/%.gds build/stick/%.json build/plan/%.json $(ESTHOLD_SOURCES) $(VENV_STAMP)
 	mkdir -p build/lef
-	$(VENV)/bin/esthold lef $< --cell $* --stick build/stick/$*.json --out $@
+	$(VENV)/bin/esthold lef $< --cell $* --stick build/stick/$*.json --plan build/plan/$*.json --out $@
 
 # ALL CELLS
 all: venvs $(CDL) $(GDS) $(LEF)

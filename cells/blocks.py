@@ -85,3 +85,168 @@ def MajCore(params: StackParams) -> h.Module:
         pa2 = pmos(params.wp, params.lp)(d=p2, g=A, s=VDD, b=VDD)
 
     return MajCore
+
+
+@h.paramclass
+class FlopParams:
+    clock_wn = h.Param(dtype=float, desc="NMOS width of both clock inverters in um")
+    clock_wp = h.Param(dtype=float, desc="PMOS width of both clock inverters in um")
+    pass_wn = h.Param(dtype=float, desc="NMOS width of both transmission gates in um")
+    pass_wp = h.Param(dtype=float, desc="PMOS width of both transmission gates in um")
+    logic_wn = h.Param(dtype=float, desc="NMOS width of the master NAND in um")
+    logic_wp = h.Param(dtype=float, desc="PMOS width of the master NAND in um")
+    hold_wn = h.Param(dtype=float, desc="NMOS width of both clocked feedback gates in um")
+    hold_wp = h.Param(dtype=float, desc="PMOS width of both clocked feedback gates in um")
+    out_wn = h.Param(dtype=float, desc="NMOS width of the inverter that drives Q in um")
+    out_wp = h.Param(dtype=float, desc="PMOS width of the inverter that drives Q in um")
+    l = h.Param(dtype=float, desc="length of every device in um")
+
+
+@h.generator
+def FlopCore(params: FlopParams) -> h.Module:
+    """Positive-edge transmission-gate flip-flop, Q low while RESET_B is low, without an output buffer."""
+    clock_n, clock_p = nmos(params.clock_wn, params.l), pmos(params.clock_wp, params.l)
+    pass_n, pass_p = nmos(params.pass_wn, params.l), pmos(params.pass_wp, params.l)
+    logic_n, logic_p = nmos(params.logic_wn, params.l), pmos(params.logic_wp, params.l)
+    hold_n, hold_p = nmos(params.hold_wn, params.l), pmos(params.hold_wp, params.l)
+    out_n, out_p = nmos(params.out_wn, params.l), pmos(params.out_wp, params.l)
+
+    @h.module
+    class FlopCore:
+        D, CLK, RESET_B = h.Inputs(3)
+        Q = h.Output()
+        VDD, VSS = h.Inouts(2)
+        clkb = h.Signal(desc="CLK inverted, local to this copy")
+        clkbb = h.Signal(desc="clkb inverted, local to this copy")
+        m = h.Signal(desc="master node, D while CLK is low")
+        mb = h.Signal(desc="NAND of m and RESET_B")
+        s = h.Signal(desc="slave node, mb while CLK is high")
+        mr = h.Signal(desc="NMOS series node of the NAND")
+        mhn = h.Signal(desc="NMOS series node of the master feedback")
+        mhp = h.Signal(desc="PMOS series node of the master feedback")
+        shn1 = h.Signal(desc="NMOS series node of the slave feedback below the clock device")
+        shn2 = h.Signal(desc="NMOS series node of the slave feedback above the reset device")
+        shp = h.Signal(desc="PMOS series node of the slave feedback")
+
+        # CLOCK INVERTERS
+        nclk = clock_n(d=clkb, g=CLK, s=VSS, b=VSS)
+        pclk = clock_p(d=clkb, g=CLK, s=VDD, b=VDD)
+        nclkb = clock_n(d=clkbb, g=clkb, s=VSS, b=VSS)
+        pclkb = clock_p(d=clkbb, g=clkb, s=VDD, b=VDD)
+
+        # MASTER
+        nd = pass_n(d=m, g=clkb, s=D, b=VSS)
+        pd = pass_p(d=m, g=clkbb, s=D, b=VDD)
+        nm = logic_n(d=mb, g=m, s=mr, b=VSS)
+        nmr = logic_n(d=mr, g=RESET_B, s=VSS, b=VSS)
+        pm = logic_p(d=mb, g=m, s=VDD, b=VDD)
+        pmr = logic_p(d=mb, g=RESET_B, s=VDD, b=VDD)
+        nmc = hold_n(d=m, g=clkbb, s=mhn, b=VSS)
+        nmh = hold_n(d=mhn, g=mb, s=VSS, b=VSS)
+        pmc = hold_p(d=m, g=clkb, s=mhp, b=VDD)
+        pmh = hold_p(d=mhp, g=mb, s=VDD, b=VDD)
+
+        # SLAVE
+        ns = pass_n(d=s, g=clkbb, s=mb, b=VSS)
+        ps = pass_p(d=s, g=clkb, s=mb, b=VDD)
+        nsc = hold_n(d=s, g=clkb, s=shn1, b=VSS)
+        nsh = hold_n(d=shn1, g=Q, s=shn2, b=VSS)
+        nsr = hold_n(d=shn2, g=RESET_B, s=VSS, b=VSS)
+        psc = hold_p(d=s, g=clkbb, s=shp, b=VDD)
+        psh = hold_p(d=shp, g=Q, s=VDD, b=VDD)
+        psr = hold_p(d=s, g=RESET_B, s=VDD, b=VDD)
+        nq = out_n(d=Q, g=s, s=VSS, b=VSS)
+        pq = out_p(d=Q, g=s, s=VDD, b=VDD)
+
+    return FlopCore
+
+
+# Columns and strips of FlopCore, two spaces at a break
+#   NMOS  clkb | VSS | clkbb  D | m | mhn | VSS | mr | mb | s | shn1 | shn2 | VSS | Q
+#   PMOS  clkb | VDD | clkbb  D | m | mhp | VDD | mb | VDD  mb | s | shp | VDD | s  Q | VDD
+FLOP_COLUMNS = [
+    ("nclk", "pclk"),  # gate CLK
+    ("nclkb", "pclkb"),  # gate clkb
+    ("nd", "pd"),  # gates clkb and clkbb
+    ("nmc", "pmc"),  # gates clkbb and clkb
+    ("nmh", "pmh"),  # gate mb
+    ("nmr", "pmr"),  # gate RESET_B
+    ("nm", "pm"),  # gate m
+    ("ns", "ps"),  # gates clkbb and clkb
+    ("nsc", "psc"),  # gates clkb and clkbb
+    ("nsh", "psh"),  # gate Q
+    ("nsr", "psr"),  # gate RESET_B
+    ("nq", "pq"),  # gate s
+]
+
+
+def flop_columns(prefix: str) -> list:
+    return [(f"M{prefix}_{nmos}", f"M{prefix}_{pmos}") for nmos, pmos in FLOP_COLUMNS]
+
+
+@h.paramclass
+class DiceParams:
+    store_wn = h.Param(dtype=float, desc="NMOS width of the storage loop in um")
+    store_wp = h.Param(dtype=float, desc="PMOS width of the storage loop in um")
+    access_wn = h.Param(dtype=float, desc="NMOS width of the access transmission gates in um")
+    access_wp = h.Param(dtype=float, desc="PMOS width of the access transmission gates in um")
+    l = h.Param(dtype=float, desc="length of every device in um")
+
+
+@h.generator
+def DiceCore(params: DiceParams) -> h.Module:
+    """DICE loop of x1 to x4, each node written through a transmission gate with clock nets of its own."""
+    store_n, store_p = nmos(params.store_wn, params.l), pmos(params.store_wp, params.l)
+    access_n, access_p = nmos(params.access_wn, params.l), pmos(params.access_wp, params.l)
+
+    @h.module
+    class DiceCore:
+        d, db = h.Inputs(2)
+        gn1, gn2, gn3, gn4 = h.Inputs(4)
+        gp1, gp2, gp3, gp4 = h.Inputs(4)
+        x1, x2, x3, x4 = h.Outputs(4)
+        VDD, VSS = h.Inouts(2)
+
+        # STORAGE LOOP
+        # The PMOS of x(i) is gated by x(i-1) and its NMOS by x(i+1).
+        ns1 = store_n(d=x1, g=x2, s=VSS, b=VSS)
+        ns2 = store_n(d=x2, g=x3, s=VSS, b=VSS)
+        ns3 = store_n(d=x3, g=x4, s=VSS, b=VSS)
+        ns4 = store_n(d=x4, g=x1, s=VSS, b=VSS)
+        ps1 = store_p(d=x1, g=x4, s=VDD, b=VDD)
+        ps2 = store_p(d=x2, g=x1, s=VDD, b=VDD)
+        ps3 = store_p(d=x3, g=x2, s=VDD, b=VDD)
+        ps4 = store_p(d=x4, g=x3, s=VDD, b=VDD)
+
+        # ACCESS
+        na1 = access_n(d=x1, g=gn1, s=d, b=VSS)
+        pa1 = access_p(d=x1, g=gp1, s=d, b=VDD)
+        na2 = access_n(d=x2, g=gn2, s=db, b=VSS)
+        pa2 = access_p(d=x2, g=gp2, s=db, b=VDD)
+        na3 = access_n(d=x3, g=gn3, s=d, b=VSS)
+        pa3 = access_p(d=x3, g=gp3, s=d, b=VDD)
+        na4 = access_n(d=x4, g=gn4, s=db, b=VSS)
+        pa4 = access_p(d=x4, g=gp4, s=db, b=VDD)
+
+    return DiceCore
+
+
+# Each column holds the NMOS of x(i) and a PMOS of x(i+1), a pair that recovers when struck together.
+# The NMOS strip runs x1 to x4 and the PMOS strip x2, x3, x4, x1, so every grouped pair of drains is
+# five diffusions apart, with the break between d and db in the middle.
+#   NMOS  d | x1 | VSS | x2 | db   d | x3 | VSS | x4 | db
+#   PMOS  db | x2 | VDD | x3 | d   db | x4 | VDD | x1 | d
+DICE_COLUMNS = [
+    ("na1", "pa2"),  # gates gn1 and gp2
+    ("ns1", "ps2"),  # gates x2 and x1
+    ("ns2", "ps3"),  # gates x3 and x2
+    ("na2", "pa3"),  # gates gn2 and gp3
+    ("na3", "pa4"),  # gates gn3 and gp4
+    ("ns3", "ps4"),  # gates x4 and x3
+    ("ns4", "ps1"),  # gates x1 and x4
+    ("na4", "pa1"),  # gates gn4 and gp1
+]
+
+
+def dice_columns(prefix: str) -> list:
+    return [(f"M{prefix}_{nmos}", f"M{prefix}_{pmos}") for nmos, pmos in DICE_COLUMNS]

@@ -20,6 +20,10 @@ MINIMUM_LENGTH = 0.13  # microns
 NAME_PATTERN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
 PININFO = {"input": "I", "output": "O", "inout": "B"}
+TAP = "tap"
+COMBINATIONS = ("nn", "np", "pn", "pp")
+DRAIN_WORDS = {"like": ("nn", "pp"), "cross": ("np", "pn"), "any": COMBINATIONS}
+GROUP_KEYS = ("members", "drains")
 
 
 class CellError(Exception):
@@ -99,7 +103,7 @@ def get_declarations(cell):
         raise CellError(f"`module` is a {type(module).__name__}, not an Hdl21 module")
     columns = cell.columns
     if not isinstance(columns, (list, tuple)) or not columns:
-        raise CellError("`columns` must be a non-empty list of (nmos, pmos) pairs")
+        raise CellError('`columns` must be a non-empty list of (nmos, pmos) pairs and "tap" columns')
     groups = cell.groups
     copies = cell.copies
     tracks = getattr(cell, "tracks", {})
@@ -139,10 +143,25 @@ def microns(value, what: str, device: str) -> float:
     return number
 
 
+# Check device terminals before Hdl21 elaborates, since its message names the instance but not the device.
+def check_terminals(module, prefix=()):
+    import hdl21 as h
+
+    for instance_name, instance in module.instances.items():
+        path = list(prefix) + [instance_name]
+        if isinstance(instance.of, h.ExternalModuleCall):
+            for terminal in ("d", "g", "s", "b"):
+                if instance.conns.get(terminal) is None:
+                    raise CellError(f"device M{'_'.join(path)}: terminal {terminal} is not connected")
+        elif isinstance(instance.of, h.Module):
+            check_terminals(instance.of, path)
+
+
 # Walk the instance tree here, since hdl21.flatten does not handle the kit's ExternalModule devices.
 def flatten(module):
     import hdl21 as h
 
+    check_terminals(module)
     try:
         h.elaborate(module)
     except Exception as error:
@@ -365,48 +384,99 @@ def orient(slots, devices):
     return result
 
 
+# A column's NMOS and PMOS may have different gate nets, since the stick step cuts the poly in the gap.
 def build_columns(columns, devices):
     used = {}
     parsed = []
     for index, column in enumerate(columns):
+        if column == TAP:
+            parsed.append(None)
+            continue
         if not isinstance(column, (list, tuple)) or len(column) != 2:
-            raise CellError(f"column {index}: {column!r} is not an (nmos, pmos) pair")
+            raise CellError(f'column {index}: {column!r} is not an (nmos, pmos) pair or "{TAP}"')
         nmos = parse_slot(column[0], "n", index, devices, used)
         pmos = parse_slot(column[1], "p", index, devices, used)
         if nmos is None and pmos is None:
             raise CellError(f"column {index} holds no device")
-        if nmos and pmos and devices[nmos[0]]["g"] != devices[pmos[0]]["g"]:
-            raise CellError(
-                f"column {index}: {nmos[0]} has gate {devices[nmos[0]]['g']} and {pmos[0]} has gate"
-                f" {devices[pmos[0]]['g']}; a column is one poly stripe with one gate net"
-            )
         parsed.append((nmos, pmos))
     missing = [device for device in devices if device not in used]
     if missing:
         raise CellError(
             f"device{'s' if len(missing) > 1 else ''} {', '.join(missing)} missing from the columns"
         )
-    nmos_sides = orient([nmos for nmos, _ in parsed], devices)
-    pmos_sides = orient([pmos for _, pmos in parsed], devices)
-    return [{"n": nmos, "p": pmos} for nmos, pmos in zip(nmos_sides, pmos_sides)]
+    # A tap column is an empty slot on both sides, so no diffusion is shared across it.
+    nmos_sides = orient([column and column[0] for column in parsed], devices)
+    pmos_sides = orient([column and column[1] for column in parsed], devices)
+    result = []
+    for column, nmos, pmos in zip(parsed, nmos_sides, pmos_sides):
+        if column is None:
+            result.append({"n": None, "p": None, "tap": True})
+        else:
+            result.append({"n": nmos, "p": pmos})
+    return result
+
+
+# GROUPS AND COPIES
+
+
+def check_group(name, group, nets):
+    if not isinstance(group, dict) or set(group) != set(GROUP_KEYS):
+        raise CellError(
+            f"group {name}: must be a dict with exactly the keys members and drains, not {group!r}"
+        )
+    members = group["members"]
+    if isinstance(members, str) or not isinstance(members, (list, tuple)):
+        raise CellError(f"group {name}: members must be a list of lists of nets, not {members!r}")
+    if len(members) < 2:
+        count = f"{len(members)} member{'' if len(members) == 1 else 's'}"
+        raise CellError(f"group {name}: has {count}, needs at least 2")
+    owner = {}
+    out_members = []
+    for index, member in enumerate(members):
+        if isinstance(member, str) or not isinstance(member, (list, tuple)):
+            raise CellError(f"group {name}: member {index} {member!r} is not a list of nets")
+        if not member:
+            raise CellError(f"group {name}: member {index} is empty")
+        for net in member:
+            if not isinstance(net, str) or net not in nets:
+                raise CellError(f"group {name}: member {index} names {net!r}, which is no net of the devices")
+            if net in owner and owner[net] == index:
+                raise CellError(f"group {name}: net {net} is twice in member {index}")
+            if net in owner:
+                raise CellError(f"group {name}: net {net} is in member {owner[net]} and in member {index}")
+            owner[net] = index
+        out_members.append(list(member))
+    drains = group["drains"]
+    if isinstance(drains, str):
+        if drains not in DRAIN_WORDS:
+            raise CellError(
+                f"group {name}: drains '{drains}' is unknown; give {', '.join(DRAIN_WORDS)}"
+                f" or a list of {', '.join(COMBINATIONS)}"
+            )
+        combinations = list(DRAIN_WORDS[drains])
+    elif isinstance(drains, (list, tuple)):
+        if not drains:
+            raise CellError(f"group {name}: drains is an empty list, so the group pairs nothing")
+        combinations = []
+        for combination in drains:
+            if combination not in COMBINATIONS:
+                raise CellError(
+                    f"group {name}: drain combination {combination!r} is unknown;"
+                    f" give {', '.join(COMBINATIONS)}"
+                )
+            if combination in combinations:
+                raise CellError(f"group {name}: drain combination {combination} is given twice")
+            combinations.append(combination)
+    else:
+        raise CellError(f"group {name}: drains {drains!r} is neither a word nor a list of combinations")
+    return {"members": out_members, "drains": sorted(combinations)}
 
 
 def check_extras(groups, copies, tracks, devices):
     nets = set()
     for record in devices.values():
         nets.update((record["d"], record["g"], record["s"], record["b"]))
-    out_groups = {}
-    for group_name, members in groups.items():
-        if not isinstance(members, (list, tuple)):
-            raise CellError(f"group {group_name}: members must be a list of lists of nets")
-        out_groups[group_name] = []
-        for member in members:
-            if isinstance(member, str) or not isinstance(member, (list, tuple)):
-                raise CellError(f"group {group_name}: member {member!r} is not a list of nets")
-            for net in member:
-                if net not in nets:
-                    raise CellError(f"group {group_name}: unknown net {net}")
-            out_groups[group_name].append(list(member))
+    out_groups = {name: check_group(name, group, nets) for name, group in groups.items()}
     out_copies = {}
     for copy_name, names in copies.items():
         if isinstance(names, str) or not isinstance(names, (list, tuple)):
@@ -452,10 +522,10 @@ def cdl_text(name, source, ports, directions, devices):
     return "\n".join(lines) + "\n"
 
 
+# Run only the planner's structural check, since routing is a plan step of its own.
 def check_plan(stick):
     if not PLAN.is_file():
-        print(f"netlist: note: {relative(PLAN)} does not exist yet; columns not planned", file=sys.stderr)
-        return
+        raise CellError(f"cannot check the columns: the planner {relative(PLAN)} does not exist")
     spec = importlib.util.spec_from_file_location("_netlist_layout_plan", PLAN)
     planner = importlib.util.module_from_spec(spec)
     try:
@@ -464,9 +534,12 @@ def check_plan(stick):
         raise CellError(
             f"cannot load the planner {relative(PLAN)}: {type(error).__name__}: {one_line(error)}"
         ) from None
+    check = getattr(planner, "check", None)
+    if not callable(check):
+        raise CellError(f"cannot check the columns: the planner {relative(PLAN)} has no check()")
     try:
-        planner.plan(stick)
-    except ValueError as error:
+        check(stick)
+    except getattr(planner, "PlanError", ValueError) as error:
         raise CellError(f"the stick plan cannot be met: {one_line(error)}") from None
 
 

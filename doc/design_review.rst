@@ -3,6 +3,9 @@ Design review
 
 The review's findings are listed with the part whose test covers each.
 
+First round
+-----------
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -30,7 +33,7 @@ The review's findings are listed with the part whose test covers each.
    * - 4
      - The DMR cell built from kit-style blocks came to 147 to 156 um2 against its 140 um2 goal.
      - serious
-     - The cell follows the thesis's circuit with at most 72 transistors and may leave series nodes uncontacted.
+     - The cell follows the thesis's circuit with reset and at most 96 transistors, after findings 15 and 20. Its columns run tap, copy A, tap, shared logic, tap, copy B, tap, and series nodes may stay uncontacted.
      - Stick width unit test and the ``goals`` check, with the DMR cell. Open.
    * - 5
      - The DICE latch was judged while transparent, so even a plain latch passed.
@@ -55,10 +58,85 @@ The review's findings are listed with the part whose test covers each.
    * - 9
      - Q could glitch when the DMR latch reopened after a recovered upset.
      - minor
-     - The thesis's enable is kept and the bench reports ``recovery_glitch_ps``, with any glitch on the miss list.
-     - Strike on copy A's slave with D unchanged at both corners, with the DMR bench. Open.
+     - The thesis's enable was kept and any glitch went on the miss list. Finding 14 supersedes this fix.
+     - Superseded by finding 14.
    * - 10
      - The critical-charge search printed numbers for nets that never flipped or were never written.
      - minor
      - Both ends run first, a lost fault-free value stops the bench and an unflipped net reads above 200 fC.
      - Never-flipping net case and a fault patch without the write cycle, with the upset benches. Open.
+
+Second round
+------------
+
+Findings 11 to 15 are the five cases of issue 4 in order. The others come from running the stick planner over column orders and from a fresh reading of the changed plan. Findings 16 and 17 are built in issue 6. The parts that the other findings need are not built yet, so each stands as a ``review:`` row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test and state
+   * - 11
+     - One particle flips copy B and holds the latch node low while the comparator closes the latch, so Q stays wrong until the next edge. The shared logic was in no group, so EH.GS passed.
+     - serious
+     - The delay element, comparator, enable and output latch form a third member of the DMR group. Their drains keep 2.00 um from both copies.
+     - EH.GS on the DMR cell with a shared-logic drain moved within 2.00 um of a copy, and a two-net strike of copy B and the latch node in the study, with the DMR cell, EH.GS and ``make study``. Open, row ``review:11``.
+   * - 12
+     - Two neighbouring DICE nodes struck through drains of opposite type both lose their drive, and the other two nodes then settle in the wrong state. Only {x1, x3} and {x2, x4} were grouped.
+     - serious
+     - A group names the drain types it pairs, and the DICE groups come from a two-node strike table. Our loop fails only for the PMOS drain of x(i) with the NMOS drain of x(i+1), so the four neighbouring groups are directed.
+     - Pair table at both corners and EH.GS on a case with a directed pair 1.50 um apart, with the DICE latch, its pair table and EH.GS. Open, row ``review:12``.
+   * - 13
+     - The quiet bench struck storage nets only and left D undefined, so a strike on a clock net that opens two nodes never showed. Both strike times could also fall in one clock phase.
+     - serious
+     - The bench strikes every net of the extracted cell except supplies and inputs. D is held opposite to the stored value and one strike time falls in each clock phase.
+     - A case latch whose half writes two nodes through one clock net gives quiet errors above 0, with the upset benches. Open, row ``review:13``.
+   * - 14
+     - The thesis's enable reopens the latch while the delayed A is still wrong after a recovered upset. Every glitch was a pending row, so the list could never empty.
+     - serious
+     - The glitch must be 0 at both corners and over 30 mismatch samples, under spec row ``dmr_recovery_glitch``. This replaces the fix of finding 9.
+     - Glitch bench of finding 19, with the DMR cell and its glitch bench. Open, rows ``review:14`` and ``esthold:spec:dmr_recovery_glitch``.
+   * - 15
+     - The DMR flip-flop replaces ``sg13g2_dfrbpq_1`` but had no reset. In a register reset at power-up its Q stays unknown until the first clock edge.
+     - serious
+     - Every copy of the DMR and TMR cells takes an active-low reset from ``RESET_B``, and the DMR cell is held to 96 transistors. The Verilog model and the Liberty include reset.
+     - The logic check through reset and the recovery and removal arcs, with the DMR and TMR cells, their models and the characteriser. Open, row ``review:15``.
+   * - 16
+     - The planner found no route for the DICE latch in 442 column orders nor for two flip-flop copies in 544. It allowed one gate net per column, one straight Metal2 track per net and one poly contact height.
+     - serious
+     - Columns may split their gate, and nets are routed by negotiated congestion on poly, Metal1 and vertical Metal2. Poly contacts come at several heights and gates sit at the kit's contacted pitch.
+     - Planning tests for a flip-flop with reset, the DICE core and two copies with tap columns, each held to its width, with the stick planner. In issue 6.
+   * - 17
+     - The flow routes Metal2 at an x pitch of 0.42 um and Metal1 at a y pitch of 0.48 um, not at the tech LEF's pitches. A pad placed for the site grid met a track at 1 of 7 x offsets, and y was never tested.
+     - serious
+     - The planner and EH.PIN read the platform's tracks. Every pin holds an on-track via at all 7 x and 8 y offsets in every orientation.
+     - A 0.25 um case pin fails EH.PIN and names its offset, and every Esthold cell passes, with the stick planner and EH.PIN. In issue 6 for the planner's pins, while the deck stays on row ``decks:EH.PIN``.
+   * - 18
+     - A 100 fC strike on the clock net of one DICE half overcomes the device that holds it and opens the access of x1 and x2 together. The latch then settles in the wrong state.
+     - serious
+     - No single net opens the access of two storage nodes. Each node has its own clock net or a series device gated from the other half's clock, and the clock nets enter the pair table.
+     - The DICE quiet bench strikes every clock net, and a case latch with one clock net per half gives quiet errors above 0, with the DICE latch and the upset benches. Open, row ``review:18``.
+   * - 19
+     - An enable that also compares the delayed A reopens the latch after a 50 ps transient on A, before the delayed transient arrives. The delayed transient then passes the open latch as a glitch of about 100 ps on Q.
+     - serious
+     - The enable closes as fast as the comparator allows and reopens only after longer than the delay element. The glitch bench adds a transient on A that flips nothing and holds D at the next edge equal to the stored value.
+     - Glitch bench at both corners and 30 samples, and a case with the NOR enable in ``tests/cases/`` that shows a glitch above 0, with the DMR cell and its glitch bench. Open, row ``review:19``.
+   * - 20
+     - With one tap column on each side of the shared logic only, the outer side of each DMR copy had no tap column and its ring could not close. The cell of about 90 transistors comes to about 158 um2 with gaps and taps, over its 140 um2 goal.
+     - serious
+     - The columns run tap, copy A, tap, shared logic, tap, copy B, tap. The shared logic fills the member gaps where no drain diffusion needs the spacing, and the planning test holds the real width.
+     - EH.GR passes on the clean DMR cell and fails with one tap column removed, and the ``goals`` check, with the DMR cell and EH.GR. Open, row ``review:20``.
+   * - 21
+     - Striking every net came to about 157,000 device-ns a corner for the DMR cell alone and about 1.9 million for all benches, against a budget of 450,000.
+     - serious
+     - A quiet run ends 1.5 ns after its strike, the glitch bench strikes only copy A's output node and the stretch rows take 4 strike times. The plan counts each figure, and an overrun is stated instead of dropping strikes.
+     - Each bench prints its device-ns, a unit test holds them to the per-figure table, and a 2-core ``.ci/run`` prints its stage minutes, with the upset benches and CI. Open, row ``review:21``.
+   * - 22
+     - The run of the first-phase strike crosses the falling clock edge, and the local clock nets settle after the quiet part has begun. The settle check therefore stopped every flip-flop bench.
+     - minor
+     - Settling is measured after each clock edge and compared with the strike times placed after that edge.
+     - The bench of the clean DMR cell runs at both corners without the settle error, with the DMR cell and its bench. Open, row ``review:22``.

@@ -1,40 +1,27 @@
 import json
+import math
 import os
 import re
 import tempfile
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 import klayout.db as db
+
+from esthold.layers import LAYERS
 
 DATABASE_UNIT = 0.001
 SITE_WIDTH = 480
 ROW_HEIGHT = 3780
 
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-BOUNDARY = (189, 4)
-
-OBSTRUCTIONS = {"Metal1": METAL1, "Via1": VIA1, "Metal2": METAL2}
+METAL1 = LAYERS["Metal1"]
+METAL1_PIN = LAYERS["Metal1.pin"]
+METAL1_TEXT = LAYERS["Metal1.text"]
+BOUNDARY = LAYERS["prBoundary.boundary"]
 
 # Stop on these layers, since the abstract would leave their metal uncovered.
-UNCOVERED = {
-    "Metal1.filler": (8, 22),
-    "Metal2.pin": (10, 2),
-    "Metal2.filler": (10, 22),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-}
+UNCOVERED = ["Metal1.filler", "Metal2.pin", "Metal2.filler", "Via2", "Metal3", "Via3", "Metal4",
+             "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
@@ -59,20 +46,32 @@ def parse_directions(text):
     return check_directions(directions, "--directions")
 
 
-def read_stick_directions(path):
+def read_json(path):
     path = Path(path)
     try:
-        stick = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except OSError as error:
         raise LefError(f"{path}: cannot read ({error.strerror})") from None
     except ValueError as error:
         raise LefError(f"{path}: not JSON ({error})") from None
+
+
+def read_stick(path):
+    stick = read_json(path)
     if not isinstance(stick, dict) or "directions" not in stick:
         raise LefError(f"{path}: no directions field")
+    return stick
+
+
+def stick_directions(stick, path):
     directions = stick["directions"]
     if not isinstance(directions, dict):
         raise LefError(f"{path}: directions is not a map of pin to direction")
     return check_directions(directions, str(path))
+
+
+def read_stick_directions(path):
+    return stick_directions(read_stick(path), path)
 
 
 def check_directions(directions, source):
@@ -83,6 +82,104 @@ def check_directions(directions, source):
                            f"not one of {', '.join(DIRECTIONS)}")
         checked[pin] = direction.lower()
     return checked
+
+
+# ANTENNA AREAS
+
+def number(value):
+    # Take the shortest decimal of each float, so that 0.13 * 0.74 is 0.0962 and rounds as the kit
+    # prints it.
+    if isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+        return Decimal(repr(value))
+    return None
+
+
+def area_text(area):
+    text = f"{area.quantize(Decimal('0.0001'), rounding=ROUND_HALF_UP):f}"
+    return text.rstrip("0").rstrip(".") if "." in text else text
+
+
+def gate_areas(stick, path):
+    devices = stick.get("devices")
+    if not isinstance(devices, dict) or not devices:
+        raise LefError(f"{path}: no devices field")
+    areas = {}
+    for name, device in devices.items():
+        if not isinstance(device, dict) or not isinstance(device.get("g"), str):
+            raise LefError(f"{path}: device {name} has no gate net")
+        width, length = number(device.get("w")), number(device.get("l"))
+        if width is None or length is None or width <= 0 or length <= 0:
+            raise LefError(f"{path}: device {name} has w {device.get('w')!r} and l {device.get('l')!r}, "
+                           f"not two positive numbers")
+        areas[device["g"]] = areas.get(device["g"], 0) + width * length
+    return areas
+
+
+def rectangle_corners(rectangle):
+    if not isinstance(rectangle, list) or len(rectangle) != 4:
+        return None
+    corners = [number(value) for value in rectangle]
+    if None in corners or corners[0] >= corners[2] or corners[1] >= corners[3]:
+        return None
+    return corners
+
+
+def overlap(first, second):
+    return (max(first[0], second[0]) < min(first[2], second[2])
+            and max(first[1], second[1]) < min(first[3], second[3]))
+
+
+def diffusion_areas(path, cell_name):
+    plan = read_json(path)
+    if not isinstance(plan, dict) or "diffusions" not in plan:
+        raise LefError(f"{path}: no diffusions field")
+    if plan.get("cell") != cell_name:
+        raise LefError(f"{path}: plan of cell {plan.get('cell')!r}, not of {cell_name}")
+    diffusions = plan["diffusions"]
+    if not isinstance(diffusions, list):
+        raise LefError(f"{path}: diffusions is not a list")
+    areas = {}
+    placed = []
+    for index, diffusion in enumerate(diffusions):
+        if not isinstance(diffusion, dict) or not isinstance(diffusion.get("net"), str):
+            raise LefError(f"{path}: diffusion {index} has no net")
+        net = diffusion["net"]
+        rectangles = diffusion.get("rects")
+        if not isinstance(rectangles, list) or not rectangles:
+            raise LefError(f"{path}: diffusion {index} on {net} has no rects")
+        for rectangle in rectangles:
+            corners = rectangle_corners(rectangle)
+            if corners is None:
+                raise LefError(f"{path}: diffusion {index} on {net} has the rectangle "
+                               f"{json.dumps(rectangle)}, not [x0, y0, x1, y1] with x0 < x1 and y0 < y1")
+            for other_index, other_rectangle, other in placed:
+                if overlap(corners, other):
+                    raise LefError(f"{path}: rectangle {json.dumps(rectangle)} of diffusion {index} "
+                                   f"overlaps {json.dumps(other_rectangle)} of diffusion {other_index}")
+            placed.append((index, rectangle, corners))
+            areas[net] = areas.get(net, 0) + (corners[2] - corners[0]) * (corners[3] - corners[1])
+    return areas
+
+
+def antenna_lines(stick, stick_path, plan_path, cell_name):
+    if stick.get("cell") != cell_name:
+        raise LefError(f"{stick_path}: stick of cell {stick.get('cell')!r}, not of {cell_name}")
+    gates = gate_areas(stick, stick_path)
+    drains = diffusion_areas(plan_path, cell_name)
+    lines = {}
+    for pin, direction in stick_directions(stick, stick_path).items():
+        if pin in SUPPLIES:
+            continue
+        if direction == "input":
+            if pin not in gates:
+                raise LefError(f"{stick_path}: input {pin} drives no gate")
+            lines[pin] = ["ANTENNAMODEL OXIDE1 ;",
+                          f"  ANTENNAGATEAREA {area_text(gates[pin])} LAYER Metal1 ;"]
+        elif direction == "output":
+            if pin not in drains:
+                raise LefError(f"{plan_path}: output {pin} has no diffusion")
+            lines[pin] = [f"ANTENNADIFFAREA {area_text(drains[pin])} LAYER Metal1 ;"]
+    return lines
 
 
 # GEOMETRY
@@ -248,10 +345,11 @@ def pin_directions(pins, directions, source, directions_source):
 
 # ABSTRACT
 
-def abstract(gds_path, cell_name, directions, directions_source="--directions"):
+def abstract(gds_path, cell_name, directions, directions_source="--directions", antennas=None):
     source = str(gds_path)
     layout, cell = read_cell(gds_path, cell_name)
-    for layer_name, layer in UNCOVERED.items():
+    for layer_name in UNCOVERED:
+        layer = LAYERS[layer_name]
         if has_shapes(layout, cell, layer):
             raise LefError(f"{source}: cell {cell_name} has shapes on {layer_name} "
                            f"({layer[0]}/{layer[1]}), which the abstract does not cover")
@@ -262,8 +360,8 @@ def abstract(gds_path, cell_name, directions, directions_source="--directions"):
     geometry, metal1_obstruction = pin_geometry(metal1, pins, source)
     obstructions = {
         "Metal1": metal1_obstruction,
-        "Via1": flat_region(layout, cell, VIA1),
-        "Metal2": flat_region(layout, cell, METAL2),
+        "Via1": flat_region(layout, cell, LAYERS["Via1"]),
+        "Metal2": flat_region(layout, cell, LAYERS["Metal2"]),
     }
 
     lines = [
@@ -287,6 +385,7 @@ def abstract(gds_path, cell_name, directions, directions_source="--directions"):
         lines.append(f"  PIN {name}")
         lines.append(f"    DIRECTION {resolved[name]} ;")
         lines.append(f"    USE {SUPPLIES.get(name, 'SIGNAL')} ;")
+        lines.extend("    " + line for line in (antennas or {}).get(name, []))
         if name in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
@@ -308,9 +407,9 @@ def abstract(gds_path, cell_name, directions, directions_source="--directions"):
     return "\n".join(lines) + "\n"
 
 
-def write(gds_path, cell_name, directions, out_path, directions_source="--directions"):
+def write(gds_path, cell_name, directions, out_path, directions_source="--directions", antennas=None):
     out_path = Path(out_path)
-    text = abstract(gds_path, cell_name, directions, directions_source)
+    text = abstract(gds_path, cell_name, directions, directions_source, antennas)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=out_path.parent, prefix=f".{out_path.name}.", suffix=".tmp")
     try:

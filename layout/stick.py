@@ -5,14 +5,13 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from layout import plan as stick_plan  # noqa: E402
+from esthold.layers import LAYERS  # noqa: E402
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
-    "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "Metal2": (10, 0), "pSD": (14, 0),
-    "Via1": (19, 0), "NWell": (31, 0), "prBoundary": (189, 4),
-}
-KEEP_FROM_PCELL = ("Activ", "GatPoly")
+HEIGHT = 3.78
+PLAN_FIELDS = ("cell", "width", "ports", "devices", "activ", "poly", "cont", "psd_add", "psd_cut",
+               "metal1", "metal2", "via1", "pins")
+# The plan draws every Activ strip, trimmed at narrower neighbours, so only the gates come from the PCells.
+KEEP_FROM_PCELL = ("GatPoly",)
 ROW_SOURCE = "sg13g2_inv_1"
 
 
@@ -42,7 +41,7 @@ def row_template(path):
     cell = kit.cell(ROW_SOURCE)
     if cell is None:
         raise StickError(f"{path}: no cell {ROW_SOURCE} to take the row from")
-    boundary = shapes_of(kit, cell, "prBoundary")
+    boundary = shapes_of(kit, cell, "prBoundary.boundary")
     if len(boundary) != 1:
         raise StickError(f"{path}: {ROW_SOURCE} has {len(boundary)} prBoundary shapes")
     width = boundary[0].width()
@@ -128,139 +127,92 @@ class Drawing:
                 cell.delete()
 
 
-def draw(stick, kit_gds):
-    result = stick_plan.plan(stick)
+def draw(plan, kit_gds):
     template = row_template(kit_gds)
-    drawing = Drawing(stick["cell"])
-    width = result["width"]
-    devices = stick["devices"]
+    drawing = Drawing(plan["cell"])
+    width = plan["width"]
 
     # DEVICES FROM PCELLS
-    for index, column in enumerate(stick["columns"]):
-        for side in stick_plan.SIDES:
-            entry = column[side]
-            if entry is None:
-                continue
-            record = devices[entry["device"]]
-            low, _ = stick_plan.band_of(side, record["w"])
-            drawing.device(record, result["gates"][index], low)
+    for name, record in plan["devices"].items():
+        drawing.device(record, record["x"], record["bottom"])
     drawing.clean_pcells()
 
-    # ACTIVE STRIPS
-    half = stick_plan.CONTACT / 2 + stick_plan.ACTIV_ENCLOSURE
-    columns = stick["columns"]
-    for index, column in enumerate(columns):
-        for side in stick_plan.SIDES:
-            if column[side] is None:
-                continue
-            name = column[side]["device"]
-            low, high = stick_plan.band_of(side, devices[name]["w"])
-            left, right = result["spans"][name]
-            left, right = left - half, right + half
-            # keep clear of a narrower neighbour's gate end
-            for step in (-1, 1):
-                other = index + step
-                if not 0 <= other < len(columns) or columns[other][side] is None:
-                    continue
-                record = devices[columns[other][side]["device"]]
-                if record["w"] >= devices[name]["w"]:
-                    continue
-                edge = result["gates"][other] - step * (record["l"] / 2 + stick_plan.POLY_TO_ACTIV)
-                if step == 1:
-                    right = min(right, edge)
-                else:
-                    left = max(left, edge)
-            drawing.add("Activ", box(left, low, right, high))
-
-    # GATES AND PADS
-    for index, column in enumerate(stick["columns"]):
-        gate = result["gates"][index]
-        length = max(devices[column[s]["device"]]["l"] for s in stick_plan.SIDES if column[s])
-        pad = stick_plan.pad_width(length)
-        low = stick_plan.GAP - stick_plan.POLY_PAD / 2
-        high = stick_plan.GAP + stick_plan.POLY_PAD / 2
-        if column["n"]:
-            low = stick_plan.NMOS_TOP
-        if column["p"]:
-            high = stick_plan.PMOS_BOTTOM
-        drawing.add("GatPoly", box(gate - length / 2, low, gate + length / 2, high))
-        drawing.add("GatPoly", box(gate - pad / 2, stick_plan.GAP - stick_plan.POLY_PAD / 2,
-                                   gate + pad / 2, stick_plan.GAP + stick_plan.POLY_PAD / 2))
-        contact(drawing, gate, stick_plan.GAP)
-
-    # DIFFUSION CONTACTS
-    for place in result["diffusions"]:
-        if not place["contact"]:
-            continue
-        for bottom in stick_plan.contact_rows(*place["band"]):
-            contact(drawing, place["x"], bottom + stick_plan.CONTACT / 2)
-
-    # METAL1 COLUMNS
-    metal = pya.Region()
+    # PLANNED SHAPES
+    for layer, key in (("Activ", "activ"), ("GatPoly", "poly"), ("Cont", "cont")):
+        for rect in plan[key]:
+            drawing.add(layer, box(*rect))
     nets = {}
-    for x, pieces in result["metal"].items():
-        for low, high, net in pieces:
-            shape = box(x - stick_plan.METAL1_WIDTH / 2, low, x + stick_plan.METAL1_WIDTH / 2, high)
-            nets.setdefault(net, pya.Region()).insert(shape)
-
-    # TRACKS
-    via_half = stick_plan.VIA1 / 2
-    for net, route in result["routes"].items():
-        y = route["y"]
-        for x in route["vias"]:
-            drawing.add("Via1", box(x - via_half, y - via_half, x + via_half, y + via_half))
-            nets[net].insert(box(x - stick_plan.VIA_METAL1_HALF_WIDTH, y - stick_plan.VIA_METAL1_HALF_HEIGHT,
-                                 x + stick_plan.VIA_METAL1_HALF_WIDTH, y + stick_plan.VIA_METAL1_HALF_HEIGHT))
-        for left, right in route["bars"]:
-            nets[net].insert(box(left - stick_plan.VIA_METAL1_HALF_WIDTH, y - stick_plan.VIA_METAL1_HALF_HEIGHT,
-                                 right + stick_plan.VIA_METAL1_HALF_WIDTH, y + stick_plan.VIA_METAL1_HALF_HEIGHT))
-        left, right = route["span"]
-        drawing.add("Metal2", box(left, y - stick_plan.METAL2_WIDTH / 2, right, y + stick_plan.METAL2_WIDTH / 2))
+    for net, rects in plan["metal1"].items():
+        region = nets.setdefault(net, pya.Region())
+        for rect in rects:
+            region.insert(box(*rect))
+    for layer, key in (("Via1", "via1"), ("Metal2", "metal2")):
+        region = pya.Region()
+        for rects in plan[key].values():
+            for rect in rects:
+                region.insert(box(*rect))
+        region.merge()
+        for polygon in region.each():
+            drawing.add(layer, polygon)
 
     # ROW
     w = um(width)
     for bottom, top, left, right in template["Metal1"]:
         shape = pya.Box(left, bottom, w + right, top)
-        net = "VSS" if top < um(stick_plan.HEIGHT) / 2 else "VDD"
+        net = "VSS" if top < um(HEIGHT) / 2 else "VDD"
         nets.setdefault(net, pya.Region()).insert(shape)
     for bottom, top, left, right in template["Activ"]:
         drawing.add("Activ", pya.Box(left, bottom, w + right, top))
-    for layer in ("pSD", "NWell"):
-        for bottom, top, left, right in template[layer]:
-            drawing.add(layer, pya.Box(left, bottom, w + right, top))
+    psd = pya.Region()
+    for bottom, top, left, right in template["pSD"]:
+        psd.insert(pya.Box(left, bottom, w + right, top))
+    for rect in plan["psd_add"]:
+        psd.insert(box(*rect))
+    for rect in plan["psd_cut"]:
+        psd -= pya.Region(box(*rect))
+    psd.merge()
+    for polygon in psd.each():
+        drawing.add("pSD", polygon)
+    for bottom, top, left, right in template["NWell"]:
+        drawing.add("NWell", pya.Box(left, bottom, w + right, top))
     size = template["tap_size"]
     x = template["tap_offset"]
     while x + size + template["tap_offset"] <= w:
         for bottom in template["tap_rows"]:
             drawing.add("Cont", pya.Box(x, bottom, x + size, bottom + size))
         x += template["tap_pitch"]
-    drawing.add("prBoundary", box(0, 0, width, stick_plan.HEIGHT))
+    drawing.add("prBoundary.boundary", box(0, 0, width, HEIGHT))
 
     # METAL1 AND PINS
-    ports = list(stick["ports"])
+    metal = pya.Region()
+    ports = [p for p in plan["ports"] if p not in ("VDD", "VSS")]
     for net, region in nets.items():
         region.merge()
         metal += region
-        if net in ports:
-            # one piece carries the pin, the others join it through Metal2
-            piece = max(region.each(), key=lambda p: (p.area(), -p.bbox().left))
-            drawing.add("Metal1.pin", piece)
-            anchor = label_point(pya.Region(piece))
-            drawing.add("Metal1.text", pya.Text(net, pya.Trans(anchor)))
+        if net in ports or net in ("VDD", "VSS"):
+            # every piece of a pin's net belongs to the pin
+            pieces = region if net in ports else pya.Region(
+                [b for b in (pya.Box(left, bottom, w + right, top) for bottom, top, left, right in template["Metal1"])
+                 if (b.top < um(HEIGHT) / 2) == (net == "VSS")])
+            anchor = None
+            if net in ports:
+                anchor = pya.Point(*(um(v) for v in plan["pins"][net]["label"]))
+                if not region.interacting(pya.Region(pya.Box(anchor, anchor).enlarged(1, 1))).count():
+                    raise StickError(f"{plan['cell']}: the label of pin {net} is off its Metal1")
+            for polygon in pieces.each():
+                drawing.add("Metal1.pin", polygon)
+                piece = pya.Region(polygon)
+                here = anchor if anchor and polygon.inside(anchor) else label_point(piece)
+                drawing.add("Metal1.text", pya.Text(net, pya.Trans(here)))
     metal.merge()
     if metal.count() != sum(region.count() for region in nets.values()):
-        raise StickError(f"{stick['cell']}: Metal1 of two nets touches")
+        raise StickError(f"{plan['cell']}: Metal1 of two nets touches")
     for polygon in metal.each():
         drawing.add("Metal1", polygon)
     missing = [p for p in ports if p not in nets]
     if missing:
-        raise StickError(f"{stick['cell']}: ports {missing} have no Metal1")
+        raise StickError(f"{plan['cell']}: ports {missing} have no Metal1")
     return drawing.layout
-
-
-def contact(drawing, x, y):
-    half = stick_plan.CONTACT / 2
-    drawing.add("Cont", box(x - half, y - half, x + half, y + half))
 
 
 def label_point(region):
@@ -277,29 +229,32 @@ def main():
     source = globals().get("input")
     target = globals().get("output")
     if not source or not target:
-        fail("give -rd input=STICK.json -rd output=CELL.gds")
+        fail("give -rd input=PLAN.json -rd output=CELL.gds")
     try:
         with open(source) as handle:
-            stick = json.load(handle)
+            plan = json.load(handle)
     except FileNotFoundError:
-        fail(f"{source}: no such stick JSON")
+        fail(f"{source}: no such plan JSON")
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         fail(f"{source}: garbled JSON ({error})")
-    if not isinstance(stick, dict):
-        fail(f"{source}: the stick JSON is not an object")
+    if not isinstance(plan, dict) or plan.get("generator") != "layout/plan.py":
+        fail(f"{source}: not a plan JSON written by layout/plan.py")
+    missing = [key for key in PLAN_FIELDS if key not in plan]
+    if missing:
+        fail(f"{source}: the plan has no {', '.join(missing)}")
     if not pya.Technology.has_technology("sg13g2"):
         fail("KLayout has no technology sg13g2 (set KLAYOUT_PATH to the kit's klayout folder)")
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     kit_gds = os.path.join(pdk_root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
     try:
-        layout = draw(stick, kit_gds)
-    except (stick_plan.PlanError, StickError) as error:
+        layout = draw(plan, kit_gds)
+    except (KeyError, TypeError, ValueError, StickError) as error:
         fail(f"{source}: {error}")
     os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
     partial = target + ".partial.gds"
     layout.write(partial)
     os.replace(partial, target)
-    print(f"stick: {stick['cell']} {layout.top_cell().dbbox().width():.2f} um with wells, -> {target}")
+    print(f"stick: {plan['cell']} {layout.top_cell().dbbox().width():.2f} um with wells, -> {target}")
 
 
 main()

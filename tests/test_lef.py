@@ -3,6 +3,7 @@ import json
 import os
 import subprocess
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
@@ -16,6 +17,8 @@ draw_cells = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(draw_cells)
 
 CELL = draw_cells.CELL
+STICK = ROOT / "tests/cases/lef/esthold_test_1.stick.json"
+PLAN = ROOT / "tests/cases/lef/esthold_test_1.plan.json"
 
 
 def run(tmp_path, gds, *options):
@@ -56,6 +59,25 @@ def layer_region(layout, cell, pair):
     region = db.Region(cell.begin_shapes_rec(layout.layer(*pair)))
     region.merge()
     return region
+
+
+def inverter(tmp_path):
+    # Make the inner Metal1 the output pin Y of the case stick and plan.
+    pin = (draw_cells.METAL1_PIN, db.Box(960, 1500, 1200, 1900))
+    label = (draw_cells.METAL1_TEXT, "Y", 1080, 1700)
+    return draw_cells.draw(tmp_path / f"{CELL}.gds", shapes=[pin], texts=[label])
+
+
+def case(tmp_path, source, change):
+    content = json.loads(source.read_text())
+    change(content)
+    path = tmp_path / source.name
+    path.write_text(json.dumps(content))
+    return path
+
+
+def pin_block(text, name):
+    return text.split(f"  PIN {name}\n")[1].split(f"  END {name}\n")[0].splitlines()
 
 
 @pytest.fixture
@@ -104,6 +126,16 @@ def test_obstructions(good):
         "Metal2": [(200, 2450, 1250, 2740)],
     }
 
+
+def test_pin_of_two_pieces(tmp_path):
+    pin = (draw_cells.METAL1_PIN, db.Box(960, 1500, 1200, 1900))
+    label = (draw_cells.METAL1_TEXT, "A", 1080, 1700)
+    gds = draw_cells.draw(tmp_path / f"{CELL}.gds", shapes=[pin], texts=[label])
+    code, out = run(tmp_path, gds, "--directions", "A=input")
+    assert code == 0
+    pins, obstructions = parse(out.read_text())
+    assert sorted(pins["A"]["Metal1"]) == [(240, 1500, 720, 1900), (480, 1900, 720, 2500), (960, 700, 1200, 3000)]
+    assert "Metal1" not in obstructions
 
 def test_stick_directions(tmp_path):
     gds = draw_cells.draw(tmp_path / f"{CELL}.gds")
@@ -192,6 +224,84 @@ def test_read_back_matches_layout(good):
     assert (pin_union + read_back("Metal1.OBS") ^ metal1).is_empty()
     assert (read_back("Metal2.OBS") ^ layer_region(drawn, cell, draw_cells.METAL2)).is_empty()
     assert (read_back("Via1.OBS") ^ layer_region(drawn, cell, draw_cells.VIA1)).is_empty()
+
+
+# ANTENNA AREAS
+
+def test_antenna_areas(tmp_path):
+    code, out = run(tmp_path, inverter(tmp_path), "--stick", str(STICK), "--plan", str(PLAN))
+    assert code == 0
+    text = out.read_text()
+    # A drives 0.13 * 0.74 + 0.13 * 1.12 = 0.0962 + 0.1456 = 0.2418, as in the kit's sg13g2_inv_1.
+    assert pin_block(text, "A")[:5] == [
+        "    DIRECTION INPUT ;",
+        "    USE SIGNAL ;",
+        "    ANTENNAMODEL OXIDE1 ;",
+        "      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;",
+        "    PORT",
+    ]
+    # Y has (1.15 - 0.785) * (1.33 - 0.59) = 0.2701, (1.15 - 0.785) * (3.18 - 2.06) = 0.4088
+    # and (1.31 - 1.15) * (2.5 - 2.06) = 0.0704, together 0.7493.
+    assert pin_block(text, "Y")[:4] == [
+        "    DIRECTION OUTPUT ;",
+        "    USE SIGNAL ;",
+        "    ANTENNADIFFAREA 0.7493 LAYER Metal1 ;",
+        "    PORT",
+    ]
+    for supply in ("VDD", "VSS"):
+        assert not any("ANTENNA" in line for line in pin_block(text, supply))
+    abstract = db.Layout()
+    abstract.read(str(out))
+    assert abstract.cell(CELL) is not None
+
+
+def test_no_antenna_areas_without_plan(tmp_path):
+    code, out = run(tmp_path, inverter(tmp_path), "--stick", str(STICK))
+    assert code == 0
+    assert "ANTENNA" not in out.read_text()
+
+
+@pytest.mark.parametrize("order", [["MN", "MP"], ["MP", "MN"]])
+def test_input_sums_unequal_gates(tmp_path, order):
+    def change(stick):
+        stick["devices"]["MP"]["l"] = 0.5
+        stick["devices"] = {name: stick["devices"][name] for name in order}
+
+    stick = case(tmp_path, STICK, change)
+    code, out = run(tmp_path, inverter(tmp_path), "--stick", str(stick), "--plan", str(PLAN))
+    assert code == 0
+    # 0.13 * 0.74 + 0.5 * 1.12 = 0.0962 + 0.56 = 0.6562
+    assert "      ANTENNAGATEAREA 0.6562 LAYER Metal1 ;" in pin_block(out.read_text(), "A")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_output_sums_unequal_diffusions(tmp_path, reverse):
+    def change(plan):
+        if reverse:
+            plan["diffusions"].reverse()
+
+    plan = case(tmp_path, PLAN, change)
+    code, out = run(tmp_path, inverter(tmp_path), "--stick", str(STICK), "--plan", str(plan))
+    assert code == 0
+    assert "    ANTENNADIFFAREA 0.7493 LAYER Metal1 ;" in pin_block(out.read_text(), "Y")
+
+
+def test_area_text():
+    values = ["0.2418", "0.204", "0.6324", "1", "10.00000", "2.5000", "0.04995", "0.04994", "0.67890"]
+    assert [lef.area_text(Decimal(value)) for value in values] == [
+        "0.2418", "0.204", "0.6324", "1", "10", "2.5", "0.05", "0.0499", "0.6789"]
+
+
+def test_gate_area_rounds_as_decimals(tmp_path):
+    def change(stick):
+        stick["devices"]["MN"].update(w=0.175)
+        stick["devices"]["MP"]["g"] = "Y"
+
+    stick = case(tmp_path, STICK, change)
+    code, out = run(tmp_path, inverter(tmp_path), "--stick", str(stick), "--plan", str(PLAN))
+    assert code == 0
+    # 0.175 * 0.13 = 0.02275, which the binary float product prints to four places as 0.0227.
+    assert "      ANTENNAGATEAREA 0.0228 LAYER Metal1 ;" in pin_block(out.read_text(), "A")
 
 
 # BAD INPUT
@@ -327,6 +437,100 @@ def test_bad_stick(capsys, tmp_path, content, problem):
     if content is not None:
         stick.write_text(content)
     fails(capsys, tmp_path, gds, problem, "--stick", str(stick), named=stick)
+
+
+# BAD ANTENNA INPUT
+
+def first_y(plan):
+    return next(diffusion for diffusion in plan["diffusions"] if diffusion["net"] == "Y")
+
+
+def set_rectangle(rectangle):
+    def change(plan):
+        first_y(plan)["rects"] = [rectangle]
+    return change
+
+
+@pytest.mark.parametrize("content, problem", [
+    (None, "cannot read"),
+    ("{\"cell\": ", "not JSON"),
+    ("[]", "no diffusions field"),
+    (lambda plan: plan.pop("diffusions"), "no diffusions field"),
+    (lambda plan: plan.update(cell="esthold_other_1"),
+     "plan of cell 'esthold_other_1', not of esthold_test_1"),
+    (lambda plan: plan.pop("cell"), "plan of cell None, not of esthold_test_1"),
+    (lambda plan: plan.update(diffusions={}), "diffusions is not a list"),
+    (lambda plan: first_y(plan).pop("net"), "diffusion 1 has no net"),
+    (lambda plan: first_y(plan).update(rects=[]), "diffusion 1 on Y has no rects"),
+    (set_rectangle([0.785, 0.59, 1.15]), "has the rectangle [0.785, 0.59, 1.15], not [x0, y0, x1, y1]"),
+    (set_rectangle([0.785, 0.59, 0.785, 1.33]), "has the rectangle [0.785, 0.59, 0.785, 1.33]"),
+    (set_rectangle([0.785, 1.33, 1.15, 0.59]), "has the rectangle [0.785, 1.33, 1.15, 0.59]"),
+    (set_rectangle([0.785, 0.59, "1.15", 1.33]), "has the rectangle [0.785, 0.59, \"1.15\", 1.33]"),
+    (set_rectangle([0.785, 0.59, True, 1.33]), "has the rectangle [0.785, 0.59, true, 1.33]"),
+    (set_rectangle(None), "has the rectangle null"),
+    (set_rectangle([0.654, 0.59, 1.15, 1.33]),
+     "rectangle [0.654, 0.59, 1.15, 1.33] of diffusion 1 overlaps [0.29, 0.59, 0.655, 1.33] "
+     "of diffusion 0"),
+])
+def test_bad_plan(capsys, tmp_path, content, problem):
+    plan = tmp_path / "plan.json"
+    if callable(content):
+        plan = case(tmp_path, PLAN, content)
+    elif content is not None:
+        plan.write_text(content)
+    fails(capsys, tmp_path, inverter(tmp_path), problem,
+          "--stick", str(STICK), "--plan", str(plan), named=plan)
+
+
+def test_touching_rectangles_are_kept(tmp_path):
+    plan = case(tmp_path, PLAN, set_rectangle([0.655, 0.59, 1.15, 1.33]))
+    code, out = run(tmp_path, inverter(tmp_path), "--stick", str(STICK), "--plan", str(plan))
+    assert code == 0
+    # (1.15 - 0.655) * (1.33 - 0.59) + 0.4088 + 0.0704 = 0.3663 + 0.4792 = 0.8455
+    assert "    ANTENNADIFFAREA 0.8455 LAYER Metal1 ;" in pin_block(out.read_text(), "Y")
+
+
+def test_output_without_diffusion(capsys, tmp_path):
+    def change(plan):
+        plan["diffusions"] = [diffusion for diffusion in plan["diffusions"] if diffusion["net"] != "Y"]
+
+    plan = case(tmp_path, PLAN, change)
+    fails(capsys, tmp_path, inverter(tmp_path), f"{plan}: output Y has no diffusion",
+          "--stick", str(STICK), "--plan", str(plan), named=plan)
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda stick: [device.update(g="Y") for device in stick["devices"].values()],
+     "input A drives no gate"),
+    (lambda stick: stick.pop("devices"), "no devices field"),
+    (lambda stick: stick.update(devices={}), "no devices field"),
+    (lambda stick: stick["devices"]["MP"].pop("g"), "device MP has no gate net"),
+    (lambda stick: stick["devices"]["MN"].update(w="0.74"),
+     "device MN has w '0.74' and l 0.13, not two positive numbers"),
+    (lambda stick: stick["devices"]["MN"].update(l=0),
+     "device MN has w 0.74 and l 0, not two positive numbers"),
+    (lambda stick: stick.update(cell="esthold_other_1"),
+     "stick of cell 'esthold_other_1', not of esthold_test_1"),
+])
+def test_bad_stick_devices(capsys, tmp_path, change, problem):
+    stick = case(tmp_path, STICK, change)
+    fails(capsys, tmp_path, inverter(tmp_path), f"{stick}: {problem}",
+          "--stick", str(stick), "--plan", str(PLAN), named=stick)
+
+
+@pytest.mark.parametrize("options", [[], ["--directions", "A=input,Y=output"]])
+def test_plan_needs_stick(capsys, tmp_path, options):
+    fails(capsys, tmp_path, inverter(tmp_path), "--plan needs --stick",
+          *options, "--plan", str(PLAN), named="--plan")
+
+
+def test_stale_lef_is_removed_on_bad_plan(capsys, tmp_path):
+    out = tmp_path / "lef" / f"{CELL}.lef"
+    out.parent.mkdir()
+    out.write_text("stale\n")
+    plan = tmp_path / "absent.json"
+    fails(capsys, tmp_path, inverter(tmp_path), "cannot read",
+          "--stick", str(STICK), "--plan", str(plan), named=plan)
 
 
 # COMMAND LINE

@@ -6,11 +6,13 @@ from pathlib import Path
 
 import pytest
 
+from esthold.library import cells
+
 ROOT = Path(__file__).resolve().parent.parent
 HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
 CASES = ROOT / "tests" / "cases" / "netlist"
 EXPECTED = json.loads((CASES / "expected.json").read_text())
-CELLS = ("esthold_celem2_1", "esthold_maj3_1")
+CELLS = tuple(cells())
 DEVICE_COUNTS = {"esthold_celem2_1": 10, "esthold_maj3_1": 12}
 STICK_FIELDS = ("cell", "generator", "technology", "ports", "directions", "devices",
                 "columns", "groups", "copies", "tracks")
@@ -222,6 +224,168 @@ def test_explicit_left_net(tmp_path):
     assert (first["p"]["left"], first["p"]["right"]) == ("VDD", "mid")
 
 
+def stick_of(tmp_path, cell, cells_dir="tests/cases/netlist"):
+    result = run([cell, "--cells", cells_dir], tmp_path)
+    assert result.returncode == 0, result.stderr
+    return json.loads((tmp_path / "stick" / f"{cell}.json").read_text())
+
+
+def strip(stick, side):
+    """Nets of one side from left to right, with | at each break and T for a tap column."""
+    nets, last = [], None
+    for column in stick["columns"]:
+        entry = column[side]
+        if column.get("tap") or entry is None:
+            nets.append("T" if column.get("tap") else "-")
+            last = None
+            continue
+        if entry["left"] != last:
+            nets += ["|", entry["left"]] if last is not None else [entry["left"]]
+        nets.append(entry["right"])
+        last = entry["right"]
+    return nets
+
+
+# SPLIT GATES, TAP COLUMNS AND GROUPS
+
+
+def test_split_gate_column_keeps_both_gate_nets(tmp_path):
+    stick = stick_of(tmp_path, "case_split")
+    column = stick["columns"][0]
+    assert set(column) == {"n", "p"}
+    gates = [stick["devices"][column[side]["device"]]["g"] for side in ("n", "p")]
+    assert gates == ["EN", "ENB"]
+    assert strip(stick, "n") == ["mid", "A", "|", "Y", "VSS"]
+    assert strip(stick, "p") == ["mid", "A", "|", "Y", "VDD"]
+
+
+def test_tap_column_is_written_and_breaks_sharing(tmp_path):
+    stick = stick_of(tmp_path, "case_tap")
+    assert stick["columns"][1] == {"n": None, "p": None, "tap": True}
+    assert [set(column) for column in (stick["columns"][0], stick["columns"][2])] == [{"n", "p"}] * 2
+    assert strip(stick, "n") == ["mid", "VSS", "T", "Y", "VSS"]
+    assert strip(stick, "p") == ["mid", "VDD", "T", "Y", "VDD"]
+    # The same columns without the tap share the rail diffusions.
+    twin = stick_of(tmp_path, "case_no_tap")
+    assert strip(twin, "n") == ["mid", "VSS", "Y"]
+    assert strip(twin, "p") == ["mid", "VDD", "Y"]
+
+
+def test_typed_groups_expand(tmp_path):
+    stick = stick_of(tmp_path, "case_groups")
+    assert stick["groups"] == {
+        "like": {"members": [["x"], ["y"]], "drains": ["nn", "pp"]},
+        "cross": {"members": [["x"], ["y"]], "drains": ["np", "pn"]},
+        "any": {"members": [["A", "x"], ["y"], ["Y"]], "drains": ["nn", "np", "pn", "pp"]},
+        "list": {"members": [["x"], ["Y"]], "drains": ["nn", "pn", "pp"]},
+        "one": {"members": [["y"], ["x"]], "drains": ["np"]},
+    }
+
+
+# PLANNING CASES
+
+PLAN_DIR = "tests/cases/plan"
+PLAN_CASES = {
+    # cell: devices, columns, tap columns
+    "case_flop": (24, 12, []),
+    "case_dice": (16, 8, []),
+    "case_two_copies": (48, 27, [0, 13, 26]),
+}
+
+
+@pytest.mark.parametrize("cell", PLAN_CASES)
+def test_planning_case_netlists(tmp_path, cell):
+    devices, columns, taps = PLAN_CASES[cell]
+    stick = stick_of(tmp_path, cell, PLAN_DIR)
+    assert files_under(tmp_path) == [f"cdl/{cell}.cdl", f"stick/{cell}.json"]
+    assert len(stick["devices"]) == devices
+    assert len(device_lines((tmp_path / "cdl" / f"{cell}.cdl").read_text())) == devices
+    assert len(stick["columns"]) == columns
+    assert [i for i, column in enumerate(stick["columns"]) if column.get("tap")] == taps
+    placed = [column[side]["device"] for column in stick["columns"] for side in ("n", "p") if column[side]]
+    assert sorted(placed) == sorted(stick["devices"])
+
+
+def test_flop_copy_has_its_own_clock_and_split_columns(tmp_path):
+    stick = stick_of(tmp_path, "case_flop", PLAN_DIR)
+    devices = stick["devices"]
+    assert [devices[name]["g"] for name in ("Ma_nclk", "Ma_pclk")] == ["CLK", "CLK"]
+    assert [devices[name]["g"] for name in ("Ma_nclkb", "Ma_pclkb")] == ["a_clkb", "a_clkb"]
+    split = []
+    for column in stick["columns"]:
+        gates = (devices[column["n"]["device"]]["g"], devices[column["p"]["device"]]["g"])
+        if gates[0] != gates[1]:
+            split.append(gates)
+    # two transmission gates and two clocked feedback gates
+    assert len(split) == 4
+    assert all(set(gates) == {"a_clkb", "a_clkbb"} for gates in split)
+    assert strip(stick, "n").count("|") == 1
+    assert strip(stick, "p").count("|") == 3
+
+
+def test_dice_groups_and_strips(tmp_path):
+    stick = stick_of(tmp_path, "case_dice", PLAN_DIR)
+    groups = stick["groups"]
+    assert {name: group["drains"] for name, group in groups.items()} == {
+        "x13": ["nn", "pp"], "x24": ["nn", "pp"],
+        "x12": ["pn"], "x23": ["pn"], "x34": ["pn"], "x41": ["pn"],
+    }
+    assert groups["x41"]["members"] == [["x4"], ["x1"]]
+    assert strip(stick, "n") == ["d", "x1", "VSS", "x2", "db", "|", "d", "x3", "VSS", "x4", "db"]
+    assert strip(stick, "p") == ["db", "x2", "VDD", "x3", "d", "|", "db", "x4", "VDD", "x1", "d"]
+    for prefix in ("gn", "gp"):
+        gates = [device["g"] for device in stick["devices"].values() if device["g"].startswith(prefix)]
+        assert sorted(gates) == [f"{prefix}{i}" for i in range(1, 5)], "one clock net per node's access"
+
+
+def test_two_copies_declare_their_devices(tmp_path):
+    stick = stick_of(tmp_path, "case_two_copies", PLAN_DIR)
+    assert sorted(stick["copies"]) == ["a", "b"]
+    for copy in ("a", "b"):
+        assert len(stick["copies"][copy]) == 24
+        assert all(name.startswith(f"M{copy}_") for name in stick["copies"][copy])
+    assert {stick["devices"][name]["g"] for name in stick["copies"]["a"]} & {"b_clkb", "b_clkbb"} == set()
+
+
+# PLANNER CHECK
+
+STUB_PLANNERS = {
+    "passes": "class PlanError(ValueError):\n    pass\n\n\ndef check(stick):\n    pass\n",
+    "refuses": "class PlanError(ValueError):\n    pass\n\n\ndef check(stick):\n"
+               "    raise PlanError('column 3 is wrong')\n",
+    "no check": "def plan(stick):\n    pass\n",
+    "broken": "import no_such_module\n",
+}
+
+
+def check_with(monkeypatch, tmp_path, planner):
+    from cells import netlist
+
+    path = tmp_path / "plan.py"
+    if planner is not None:
+        # Let plan() fail, so that a pass shows the step runs only check().
+        path.write_text(STUB_PLANNERS[planner] + "\n\ndef plan(stick):\n    raise ValueError('routed')\n")
+    monkeypatch.setattr(netlist, "PLAN", path)
+    netlist.check_plan({"cell": "stub"})
+
+
+def test_netlist_step_runs_only_the_planner_check(monkeypatch, tmp_path):
+    check_with(monkeypatch, tmp_path, "passes")
+
+
+@pytest.mark.parametrize("planner,problem", [
+    ("refuses", r"the stick plan cannot be met: column 3 is wrong"),
+    ("no check", r"cannot check the columns: the planner .*plan\.py has no check\(\)"),
+    ("broken", r"cannot load the planner .*plan\.py: ModuleNotFoundError"),
+    (None, r"cannot check the columns: the planner .*plan\.py does not exist"),
+], ids=["check refuses", "no check", "planner cannot load", "planner missing"])
+def test_planner_check_fails(monkeypatch, tmp_path, planner, problem):
+    from cells.netlist import CellError
+
+    with pytest.raises(CellError, match=problem):
+        check_with(monkeypatch, tmp_path, planner)
+
+
 # BAD INPUT
 
 CASE_DIR = "tests/cases/netlist"
@@ -255,6 +419,28 @@ BAD = [
      r"InvParams\.wn: Field required"),
     ("plan cannot be met", ["bad_plan_wide", "--cells", CASE_DIR], f"{CASE_DIR}/bad_plan_wide.py",
      r"stick plan cannot be met: .*Mout_n.*width 2\.0"),
+    ("tap column misspelt", ["bad_tap_word", "--cells", CASE_DIR], f"{CASE_DIR}/bad_tap_word.py",
+     r"column 0: 'TAP' is not an \(nmos, pmos\) pair or \"tap\""),
+    ("split-gate column with an open gate", ["bad_split_gate_open", "--cells", CASE_DIR],
+     f"{CASE_DIR}/bad_split_gate_open.py", r"device Mnt: terminal g is not connected"),
+    ("group of one member", ["bad_group_one_member", "--cells", CASE_DIR], f"{CASE_DIR}/bad_group_one_member.py",
+     r"group store: has 1 member, needs at least 2"),
+    ("group with an empty member", ["bad_group_empty_member", "--cells", CASE_DIR],
+     f"{CASE_DIR}/bad_group_empty_member.py", r"group store: member 1 is empty"),
+    ("group naming no net", ["bad_group_unknown_net", "--cells", CASE_DIR], f"{CASE_DIR}/bad_group_unknown_net.py",
+     r"group store: member 1 names 'nosuchnet', which is no net of the devices"),
+    ("group net in two members", ["bad_group_net_twice", "--cells", CASE_DIR], f"{CASE_DIR}/bad_group_net_twice.py",
+     r"group store: net x is in member 0 and in member 1"),
+    ("group drain word", ["bad_group_drain_word", "--cells", CASE_DIR], f"{CASE_DIR}/bad_group_drain_word.py",
+     r"group store: drains 'alike' is unknown"),
+    ("group drain combination", ["bad_group_combination", "--cells", CASE_DIR],
+     f"{CASE_DIR}/bad_group_combination.py", r"group store: drain combination 'nx' is unknown"),
+    ("group combination repeated", ["bad_group_repeated", "--cells", CASE_DIR], f"{CASE_DIR}/bad_group_repeated.py",
+     r"group store: drain combination pn is given twice"),
+    ("group not a dict", ["bad_group_not_dict", "--cells", CASE_DIR], f"{CASE_DIR}/bad_group_not_dict.py",
+     r"group store: must be a dict with exactly the keys members and drains"),
+    ("group with a wrong key", ["bad_group_keys", "--cells", CASE_DIR], f"{CASE_DIR}/bad_group_keys.py",
+     r"group store: must be a dict with exactly the keys members and drains, not \{.*'drain'"),
 ]
 
 

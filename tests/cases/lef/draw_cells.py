@@ -2,12 +2,14 @@ import sys
 
 import klayout.db as db
 
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-BOUNDARY = (189, 4)
+from esthold.layers import LAYERS
+
+METAL1 = LAYERS["Metal1"]
+METAL1_PIN = LAYERS["Metal1.pin"]
+METAL1_TEXT = LAYERS["Metal1.text"]
+VIA1 = LAYERS["Via1"]
+METAL2 = LAYERS["Metal2"]
+BOUNDARY = LAYERS["prBoundary.boundary"]
 
 CELL = "esthold_test_1"
 

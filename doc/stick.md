@@ -9,12 +9,16 @@ A cell module in `cells/` defines these names.
 | Name | Meaning |
 |---|---|
 | `module` | the Hdl21 module, ports in the CDL order, outputs first as the kit writes them |
-| `columns` | list of (NMOS, PMOS) pairs, left to right, each a CDL device name, `None`, or (device name, left net) |
-| `groups` | group name to a list of members, each a list of nets |
+| `columns` | list of columns, left to right, each an (NMOS, PMOS) pair or the string `"tap"`. A slot of a pair is a CDL device name, `None`, or (device name, left net). |
+| `groups` | group name to `{"members": [[nets], ...], "drains": D}`, with D one of `like` (nn and pp), `cross` (np and pn), `any` (all four) or a list of `nn`, `np`, `pn`, `pp` |
 | `copies` | copy name to a list of device names |
 | `tracks` | optional, net name to a Metal2 track index |
 
 The netlist step picks the side of each diffusion so that neighbouring devices share diffusions wherever they can. A pair with a left net fixes that side.
+
+- The NMOS and PMOS of a pair may have different gate nets, as in a transmission gate, a clocked inverter or a DICE pair.
+- A `"tap"` column is a ptap from the VSS strip up to the NWell edge and an ntap from the NWell edge to the VDD strip. No diffusion is shared across it.
+- A group has at least two members, no member is empty, every net is a net of the devices and sits in one member only. In a drain combination the first letter is for the first member of a pair.
 
 ## JSON fields
 
@@ -27,13 +31,13 @@ The netlist step picks the side of each diffusion so that neighbouring devices s
 | `directions` | object | port name to `input`, `output` or `inout` |
 | `devices` | object | CDL device name to a device record |
 | `columns` | list | device columns, left to right |
-| `groups` | object | as in the cell module |
+| `groups` | object | group name to `members` (as in the cell module) and `drains`, the sorted list of paired combinations |
 | `copies` | object | as in the cell module |
 | `tracks` | object | as in the cell module |
 
 A device record holds `type` (`nmos` or `pmos`), `model` (`sg13_lv_nmos` or `sg13_lv_pmos`), `w` and `l` as plain numbers in microns, and the nets `d`, `g`, `s` and `b`. The CDL writes the same sizes with the unit `u`.
 
-A column is an object with keys `n` and `p`. Each is `null` or an object with `device`, `left` and `right`, the nets of the diffusions on either side of the gate. Both devices of a column share one gate net, since every gate is one straight poly stripe.
+A device column is an object with exactly the keys `n` and `p`. Each is `null` or an object with `device`, `left` and `right`, the nets of the diffusions on either side of the gate. The two devices of a column may have different gate nets. A tap column is `{"n": null, "p": null, "tap": true}`.
 
 ## Row
 
