@@ -7,12 +7,14 @@ L = 0.13
 SIZES = DiceParams(store_wn=0.42, store_wp=0.42, access_wn=0.42, access_wp=0.42, l=L)
 
 
+# The latch's D and GATE pins and the clock and data buffers come with the cell, so the core's
+# data and clock nets are inner nets here and get no pin pads.
 @h.module
 class case_dice:
-    d, db = h.Inputs(2)
-    gn1, gn2, gn3, gn4 = h.Inputs(4)
-    gp1, gp2, gp3, gp4 = h.Inputs(4)
     VDD, VSS = h.Inouts(2)
+    d, db = h.Signals(2)
+    gn1, gn2, gn3, gn4 = h.Signals(4)
+    gp1, gp2, gp3, gp4 = h.Signals(4)
     x1, x2, x3, x4 = h.Signals(4)
 
     core = DiceCore(SIZES)(
