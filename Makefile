@@ -79,7 +79,7 @@ views: $(CDL) $(LEF)
 
 # TESTS
 unit: venvs
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -rxX tests
 
 # Run signoff even when the unit tests fail so that one run shows both, then fail.
 test: all

@@ -109,12 +109,12 @@ Findings 11 to 15 are the five cases of issue 4 in order. The others come from r
      - The planner found no route for the DICE latch in 442 column orders nor for two flip-flop copies in 544. It allowed one gate net per column, one straight Metal2 track per net and one poly contact height.
      - serious
      - Columns may split their gate, and nets are routed by negotiated congestion on poly, Metal1 and vertical Metal2. Poly contacts come at several heights and gates sit at the kit's contacted pitch.
-     - Planning tests for a flip-flop with reset, the DICE core and two copies with tap columns, each held to its width, with the stick planner. In issue 6.
+     - Planning tests for a flip-flop with reset, the DICE core and two copies with tap columns, each held to its width, in ``tests/test_planning_cases.py``. The router of issue 6 draws both built cells, but none of the three cases routes yet. Open, rows ``review:16`` and ``plan:case_*``.
    * - 17
      - The flow routes Metal2 at an x pitch of 0.42 um and Metal1 at a y pitch of 0.48 um, not at the tech LEF's pitches. A pad placed for the site grid met a track at 1 of 7 x offsets, and y was never tested.
      - serious
      - The planner and EH.PIN read the platform's tracks. Every pin holds an on-track via at all 7 x and 8 y offsets in every orientation.
-     - A 0.25 um case pin fails EH.PIN and names its offset, and every Esthold cell passes, with the stick planner and EH.PIN. In issue 6 for the planner's pins, while the deck stays on row ``decks:EH.PIN``.
+     - A 0.25 um case pin fails the access count and names its class (``tests/test_access.py``), and the planner stops a cell whose pin misses a class. Both built cells reach every class. Done in issue 6 for the planner, while the deck stays on row ``decks:EH.PIN``.
    * - 18
      - A 100 fC strike on the clock net of one DICE half overcomes the device that holds it and opens the access of x1 and x2 together. The latch then settles in the wrong state.
      - serious

@@ -1094,6 +1094,15 @@ class Router:
 
 
 # PLAN
+def placement_distances(stick, rules=None):
+    """Least drain distance per group of the unrouted placement, for cases that do not route."""
+    check(stick)
+    rules = rules if rules is not None else kit_rules.load(technology=stick["technology"])
+    placement = Placement(stick, Dimensions(rules)).place(0)
+    front_end(placement)
+    return group_distances(stick["groups"], placement.diffusions)
+
+
 def plan(stick, rules=None, tracks=None):
     check(stick)
     rules = rules if rules is not None else kit_rules.load(technology=stick["technology"])

@@ -1,0 +1,87 @@
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from layout import plan
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "plan"
+HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
+NAMES = ("case_flop", "case_dice", "case_two_copies")
+FLOP_SITES = 30
+GROUP_SPACING = 2.00
+
+
+@pytest.fixture(scope="module")
+def planned(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("planning")
+    if not HDL21_PYTHON.exists():
+        pytest.fail(f"{HDL21_PYTHON} is missing; run make venvs")
+    made = subprocess.run([str(HDL21_PYTHON), "-m", "cells.netlist", *NAMES, "--cells", str(CASES),
+                           "--out", str(folder)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert made.returncode == 0, made.stderr
+    # The three plans run side by side, one process each.
+    runs = {name: subprocess.Popen([sys.executable, "-m", "layout.plan", str(folder / "stick" / f"{name}.json"),
+                                    "--out", str(folder / "plan" / f"{name}.json")],
+                                   cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+            for name in NAMES}
+    results = {}
+    for name, run in runs.items():
+        out, err = run.communicate(timeout=1200)
+        results[name] = dict(code=run.returncode, out=out, err=err, folder=folder)
+    return results
+
+
+def report(capsys, lines):
+    with capsys.disabled():
+        print()
+        for line in lines:
+            print(f"    {line}")
+
+
+def width(result):
+    found = re.search(r" ([0-9.]+) um, ([0-9]+) sites", result["out"])
+    return None if found is None else (float(found.group(1)), int(found.group(2)))
+
+
+# PLACEMENT
+def test_dice_placement_keeps_every_group_apart(planned, capsys):
+    stick = json.loads((planned["case_dice"]["folder"] / "stick" / "case_dice.json").read_text())
+    distances = plan.placement_distances(stick)
+    report(capsys, [f"case_dice placement: group {group} least {value['distance']:.2f} um "
+                    f"{' '.join(value['pair'])} against {GROUP_SPACING:.2f} um"
+                    for group, value in distances.items()])
+    assert set(distances) == {"x13", "x24", "x12", "x23", "x34", "x41"}
+    assert all(value["distance"] >= GROUP_SPACING for value in distances.values())
+
+
+# ROUTING
+@pytest.mark.xfail(strict=True, reason="listed miss plan:case_flop: the router leaves the clock, reset and "
+                                       "pin pad nets sharing room at every width it tries")
+def test_flop_routes_within_thirty_sites(planned, capsys):
+    result = planned["case_flop"]
+    report(capsys, (result["out"] + result["err"]).splitlines())
+    assert result["code"] == 0, result["err"]
+    assert width(result)[1] <= FLOP_SITES
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:case_dice: six nets need long Metal1 rows across "
+                                       "the core and the router leaves them sharing room")
+def test_dice_routes_with_every_group_apart(planned, capsys):
+    result = planned["case_dice"]
+    report(capsys, (result["out"] + result["err"]).splitlines())
+    assert result["code"] == 0, result["err"]
+    routed = json.loads((result["folder"] / "plan" / "case_dice.json").read_text())
+    assert all(value["distance"] >= GROUP_SPACING for value in routed["report"]["groups"].values())
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:case_two_copies: each copy fails as case_flop does")
+def test_two_copies_route_between_taps(planned, capsys):
+    result = planned["case_two_copies"]
+    report(capsys, (result["out"] + result["err"]).splitlines())
+    assert result["code"] == 0, result["err"]
+    assert width(result) is not None

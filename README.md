@@ -2,7 +2,7 @@
 
 Esthold is a set of KLayout decks, with Python drivers, that check what the IHP SG13G2 DRC and LVS decks do not check in hardened sequential cells. It comes with the proving library that the decks are run on. These are our own hardened cells, drawn in 3.78 um rows that abut `sg13g2_stdcell`, with every view a library user needs and a small routed block that uses them. The sign-off of the cells is the `signoff` command. Esthold adds the hardening checks and the upset benches on top of it.
 
-We write every cell as an Hdl21 netlist that tags its redundant storage nodes. The same netlist gives the CDL for LVS and the ordered device columns from which a stick-diagram step draws the layout with the kit's `SG13_dev` PCells.
+We write every cell as an Hdl21 netlist that tags its redundant storage nodes. The same netlist gives the CDL for LVS and the ordered device columns from which a planner routes the cell and a stick step draws it with the kit's `SG13_dev` PCells, as `doc/stick.md` describes.
 
 ## Building and testing
 
@@ -11,7 +11,7 @@ On a fresh machine, from the root of the checkout:
     make
     make test
 
-- `make` sets up both venvs, builds the netlist, layout and LEF of every cell and prints one line per cell with the CDL, GDS and LEF it built.
+- `make` sets up both venvs, builds the netlist, plan, layout and LEF of every cell in `cells/cells.txt` and prints one line per cell with the CDL, GDS and LEF it built. The plan step prints each cell's width, the Metal2 tracks it blocks and the least access count of each pin.
 - `make test` builds the same, runs the unit tests and then `signoff run signoff/esthold.toml`, whole.
 - `make views` copies the built CDL and LEF into `cdl/` and `lef/`, the committed views. Sign-off compares them with a fresh build.
 - `make clean` removes `build/`.
@@ -36,14 +36,14 @@ No release is cut while `signoff/pending` holds a row.
 
 | Cell | Function | Views built |
 |---|---|---|
-| `esthold_celem2_1` | dual-input inverting C-element with weak keeper, sized in `doc/sizing/celem2_keeper.md` | CDL, GDS, LEF |
-| `esthold_maj3_1` | three-input majority voter, Y = AB + BC + CA | CDL, GDS, LEF |
+| `esthold_celem2_1` | dual-input inverting C-element with weak keeper, sized in `doc/sizing/celem2_keeper.md`, 5.28 um wide | CDL, GDS, LEF with antenna areas |
+| `esthold_maj3_1` | three-input majority voter, Y = AB + BC + CA, 6.24 um wide | CDL, GDS, LEF with antenna areas |
 
 The other cells, their Liberty, Verilog and datasheets, the decks, the upset benches and the routed block are rows in `signoff/pending`.
 
 ## Netlist stack
 
-- The netlist step runs on ihp-hdl21 7.0.0 on Hdl21 7.0.0, both from PyPI, in `build/venv-hdl21`.
+- The netlist step runs on ihp-hdl21 7.0.0 on Hdl21 7.0.0, both from PyPI, in `build/venv-hdl21`, made with `python3.11`.
 - That stack served, so the fallback on `klayout.db` was not needed.
 - No package was refused.
 
@@ -62,9 +62,9 @@ These are on the machine and not part of the project.
 
 | Folder | Holds |
 |---|---|
-| `cells/` | Hdl21 netlists, shared sub-blocks and the netlist step |
-| `layout/` | stick planning and the stick step (KLayout Python), described in `doc/stick.md` |
-| `esthold/` | Python package with the `esthold` command |
+| `cells/` | Hdl21 netlists, shared sub-blocks, the netlist step and the cell list `cells.txt` |
+| `layout/` | the planner and router (`plan.py`) and the stick step (KLayout Python), described in `doc/stick.md` |
+| `esthold/` | Python package with the `esthold` command, the kit's layer table, rule values by name, the flow's tracks and the pin access count |
 | `cdl/`, `lef/` | committed views, generated |
 | `signoff/` | `esthold.toml`, `esthold.limits.toml` (locked) and `pending` |
 | `doc/` | engineering notes and `design_review.rst` |

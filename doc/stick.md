@@ -1,6 +1,14 @@
 # Stick step
 
-We draw every cell from an ordered list of device columns. The netlist step writes the columns into `build/stick/NAME.json`, the only hand-over between the Hdl21 venv and KLayout. The stick step (`layout/stick.py`) plans the cell with `layout/plan.py`, places the kit's `nmos` and `pmos` PCells of `SG13_dev`, flattens them and draws the rest of the cell around their active area and gate poly.
+We draw every cell from an ordered list of device columns in three steps.
+
+| Step | Runs | Reads | Writes |
+|---|---|---|---|
+| netlist | `cells/netlist.py` in the Hdl21 venv | `cells/NAME.py` | `build/cdl/NAME.cdl`, `build/stick/NAME.json` |
+| plan | `python -m layout.plan`, pure Python | stick JSON, the kit's rule values, the flow's tracks | `build/plan/NAME.json` |
+| stick | `layout/stick.py` under `klayout -zz` | plan JSON, the kit's `sg13g2_inv_1` | `build/gds/NAME.gds` |
+
+The stick JSON is the only hand-over between the Hdl21 venv and KLayout. The planner places the columns and routes every net, and the plan JSON holds every rectangle the stick step draws besides the kit's `nmos` and `pmos` PCells of `SG13_dev`, of which the stick step keeps only the gate poly.
 
 ## Cell module
 
@@ -12,7 +20,7 @@ A cell module in `cells/` defines these names.
 | `columns` | list of columns, left to right, each an (NMOS, PMOS) pair or the string `"tap"`. A slot of a pair is a CDL device name, `None`, or (device name, left net). |
 | `groups` | group name to `{"members": [[nets], ...], "drains": D}`, with D one of `like` (nn and pp), `cross` (np and pn), `any` (all four) or a list of `nn`, `np`, `pn`, `pp` |
 | `copies` | copy name to a list of device names |
-| `tracks` | optional, net name to a Metal2 track index |
+| `tracks` | optional and no longer read by the planner, since Metal2 now runs only vertically |
 
 The netlist step picks the side of each diffusion so that neighbouring devices share diffusions wherever they can. A pair with a left net fixes that side.
 
@@ -43,21 +51,47 @@ A device column is an object with exactly the keys `n` and `p`. Each is `null` o
 
 - Cell height 3.78 um and width a whole number of 0.48 um sites.
 - Rails, rail taps, tap contacts, NWell and pSD are read at run time from the kit's `sg13g2_inv_1` and stretched to the cell width.
-- NMOS devices have their active top at y = 1.33 um and PMOS devices their active bottom at y = 2.06 um, so every width between 0.30 um and 0.74 um (NMOS) or 1.12 um (PMOS) fits the kit's wells.
-- Every gate gets a poly contact in the gap between NMOS and PMOS, at y = 1.695 um.
+- Actives sit against their rail side. NMOS actives start at y = 0.55 um and PMOS actives end at y = 3.23 um. Those are the nearest places to the rails that keep the pSD enclosure and spacing of the gates (pSD.i, pSD.j) and the poly end caps clear of the rail taps (Gat.d).
+- Every diffusion contact therefore lies on one of two rows, y = 0.70 um and y = 3.08 um, and the band between them is left to gate contacts and wiring.
+- Design-rule values are read by their rule names from the kit's `sg13g2_tech_default.json` (`esthold/rules.py`). The few row positions above are ours and stand at the top of `layout/plan.py`.
 
-## Planning rules
+## Placement
 
 - Neighbouring devices on one side share a diffusion when the right net of the first is the left net of the second. Otherwise the strip breaks, with the active spacing between the two contacts.
-- A shared diffusion has no contact when its net has no other diffusion terminal, drives no gate, and is no port and no rail. Where both sides of a place go without a contact, the gates close to 0.48 um, the poly pad spacing.
-- Gate to contacted diffusion is 0.365 um for a 0.13 um gate, so that a Via1 pad on one column and a plain Metal1 stripe on the next keep the Metal1 spacing. A longer gate moves its contacts out to keep the contact to gate spacing.
-- Metal1 runs vertically on each contacted diffusion and on each gate. A net with both diffusions of one place runs through the gap. An NMOS diffusion on `VSS` and a PMOS diffusion on `VDD` run to their rail.
-- An input pin's Metal1 covers its gate from the NMOS to the PMOS active area.
-- Every other net that meets Metal1 in more than one column gets one horizontal Metal2 track, by a left-edge assignment over six tracks (two over the NMOS, one in the gap, three over the PMOS). Among free tracks the planner takes the one that needs the least Metal1 to reach. A net in `tracks` is tried on that track alone.
-- Neighbouring columns of one net on a track share one via and a Metal1 bar.
-- A plan that cannot be met stops the step and names the net or column and the reason. Nothing is drawn then.
+- A shared diffusion has no contact when its net has no other diffusion terminal, drives no gate, and is no port and no rail.
+- Gate to contacted diffusion is L/2 + Cnt_f + Cnt_a/2, so two 0.13 um gates around a contact sit at the kit's contacted pitch of 0.51 um.
+- Series gates close to Gat_b plus the pad beside the stripe (0.395 um) where their poly contacts can sit one above the other, and to the pad pitch (0.48 um) where the gap allows only one height.
+- A tap column sits 0.51 um from the diffusion contacts on either side, so the column costs 1.53 um between two gates.
+- When routing fails, the planner adds room in steps of 0.51 um at the contacted joints nearest the middle of the cell, up to six steps, and tries again.
+
+## Routing
+
+- Every net with more than one terminal is routed on a grid of the columns' gate and diffusion positions, filled to 0.255 um, by 0.17 um rows. The layers are Metal1 in both directions and Metal2 in the vertical direction only. No Metal2 runs horizontally.
+- Each grid point, grid edge, via and poly contact is a resource with its drawn rectangles. Two resources of different nets conflict when their rectangles on one layer sit closer than that layer's spacing.
+- The router is negotiated congestion. Each net is routed by a shortest-path search in a fixed net order, every round rips up and routes every net again, and the cost of a resource grows with its present sharing and with its history. The loop stops when no two nets conflict, or after 60 rounds with a message naming the nets still in conflict.
+- Each gate gets its own poly contact. The router picks its row among the rows that keep the pad Gat_d from every active and Gat_b from every other gate's poly. In a split-gate column the NMOS pad sits above the NMOS active and the PMOS pad below the PMOS active, and the poly is cut between them. Every gate stays one straight vertical stripe.
+- Pieces of one net closer than the spacing are joined, since the deck counts the gap as a notch. Metal pieces below the minimum area grow in a free direction. Where neither can be done, the router makes the room around that place dearer and routes again.
+- The planner prints how many of the flow's Metal2 tracks the cell blocks, at the worst of the 7 x offsets.
+
+## Pins
+
+- Every signal pin gets a Metal1 pad of 0.65 x 0.63 um on the 60 nm lattice of the flow's tracks (`make_tracks.tcl`, Metal2 at an x pitch of 0.42 um and Metal1 at a y pitch of 0.48 um). Such a pad holds a Via1 with its Metal1 enclosure on a Metal2 and a Metal1 track at each of the 7 x offsets and 8 y offsets, in every orientation.
+- The router picks each pad among the lattice places, like any other resource, and keeps other nets' Metal2 off it.
+- After routing, `esthold/access.py` counts the access points of every pin at all 224 placement classes. A pin with none at some class stops the step and names the pin and the class. The least count per pin is printed.
+- Every Metal1 piece of a pin's net carries `Metal1.pin` and a label, so the LEF gives the whole net under the pin.
+
+## Results
+
+The plan step printed these figures in the build of issue 6 (`make`, then `build/plan/NAME.json`).
+
+| Cell | Width | Metal2 tracks blocked | Least access per pin |
+|---|---|---|---|
+| `esthold_celem2_1` | 5.28 um (11 sites) | 2 of 13 | 1 |
+| `esthold_maj3_1` | 6.24 um (13 sites) | 8 of 15 | 1 |
+
+Both are wider than the 4.80 um of the drawing before issue 6, and both widths stand in `signoff/pending`.
 
 ## Limits
 
-- A column whose NMOS and PMOS have different gates is refused. Transmission gates need that, and they come with the flip-flops.
-- Pins are vertical Metal1 stripes 0.16 um wide. A via on a Metal2 track fits on them at only some placements of the cell against the track grid, which the EH.PIN deck will judge.
+- The planning cases of `tests/test_planning_cases.py` do not route yet. The flip-flop with reset fails at every width up to 11.04 um, the DICE core up to 8.64 um, and the two copies up to 20.64 um. The placement of the DICE core keeps every group apart, with 2.17 um for x1-x3 and x2-x4 and 2.85 um for each directed neighbouring pair. These are listed misses in `signoff/pending`.
+- A plan that fails tries seven widths of up to 60 rounds each, so it takes about a minute before it stops.
