@@ -57,6 +57,8 @@ These are on the machine and not part of the project.
 | ngspice | simulation, through `signoff` |
 | Magic | extraction, through `signoff` |
 | Netgen | LVS, through `signoff` |
+| Python 3.11 | the Hdl21 venv |
+| OpenROAD flow scripts at `$FLOW_HOME` | the platform's `make_tracks.tcl`, which the planner reads for the pin tracks |
 
 ## Repository layout
 
