@@ -180,6 +180,17 @@ FLOP_COLUMNS = [
 ]
 
 
+# Sizes in microns of the flip-flop copy that the DMR and TMR cells will use
+COPY_SIZES = FlopParams(
+    clock_wn=0.42, clock_wp=0.64,
+    pass_wn=0.42, pass_wp=0.42,
+    logic_wn=0.74, logic_wp=0.64,
+    hold_wn=0.30, hold_wp=0.30,
+    out_wn=0.74, out_wp=1.12,
+    l=0.13,
+)
+
+
 def flop_columns(prefix: str) -> list:
     return [(f"M{prefix}_{nmos}", f"M{prefix}_{pmos}") for nmos, pmos in FLOP_COLUMNS]
 

@@ -1,17 +1,7 @@
 import hdl21 as h
 
-from cells.blocks import FlopCore, FlopParams, flop_columns
-
-# Sizes in microns
-L = 0.13
-SIZES = FlopParams(
-    clock_wn=0.42, clock_wp=0.64,
-    pass_wn=0.42, pass_wp=0.42,
-    logic_wn=0.74, logic_wp=0.64,
-    hold_wn=0.30, hold_wp=0.30,
-    out_wn=0.74, out_wp=1.12,
-    l=L,
-)
+from cells.blocks import COPY_SIZES as SIZES
+from cells.blocks import FlopCore, flop_columns
 
 
 @h.module
