@@ -341,8 +341,8 @@ class Placement:
         size = self.size
         count = len(self.columns)
         roomy = sorted((index for index in range(1, count)
-                        if not self.is_tap(index) and not self.is_tap(index - 1)
-                        and any(self.joint(index - 1, side) in ("shared", "break") for side in SIDES)),
+                        if self.is_tap(index) or self.is_tap(index - 1)
+                        or any(self.joint(index - 1, side) in ("shared", "break") for side in SIDES)),
                        key=lambda index: (abs(2 * index - count), index))
         room = {}
         for step in range(spread if roomy else 0):
@@ -357,7 +357,7 @@ class Placement:
             elif self.is_tap(index) or self.is_tap(index - 1):
                 previous = 0 if self.is_tap(index - 1) else size.gate_to_contact(self.length(index - 1))
                 here = 0 if self.is_tap(index) else size.gate_to_contact(self.length(index))
-                x = xs[-1] + previous + size.break_pitch + here
+                x = xs[-1] + previous + size.break_pitch + here + room.get(index, 0)
             else:
                 joints = [self.joint(index - 1, side) for side in SIDES]
                 left = size.gate_to_contact(self.length(index - 1))
@@ -1165,6 +1165,9 @@ def lay_out(placement, stick, rules, tracks, extra):
     for port in ports:
         low, high = nets[port]["window"]
         nets[port]["pads"] = [c for c in candidates if low <= c["rect"][0] and c["rect"][2] <= high]
+        if not nets[port]["pads"]:
+            raise RoutingError(f"{name}: pin {port} finds no place for a pad that holds an on-track via "
+                               f"at every placement class")
     router = Router(grid, nets, size, order)
     try:
         rounds = router.run()

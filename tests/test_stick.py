@@ -7,13 +7,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from esthold.layers import LAYERS
 from layout import plan
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "stick"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KLAYOUT_PATH = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout"
-PCELL_ONLY_LAYERS = [(5, 2), (63, 0), (51, 0), (40, 0)]
+DRAWN_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Metal2", "Via1", "pSD", "NWell",
+                "prBoundary.boundary")
 
 
 def run_stick(source, target, klayout_path=KLAYOUT_PATH):
@@ -29,59 +31,91 @@ def run_stick(source, target, klayout_path=KLAYOUT_PATH):
         capture_output=True, text=True, env=environment, timeout=300)
 
 
-def shapes(layout, cell, layer, datatype):
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return []
-    return list(cell.shapes(index).each())
+def region(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    return db.Region() if index is None else db.Region(cell.shapes(index))
+
+
+def boxes(rects):
+    return {db.Box(*(round(v * 1000) for v in rect)) for rect in rects}
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def planned(tmp_path_factory):
     folder = tmp_path_factory.mktemp("stick")
-    result = run_stick(CASES / "two_inverters.json", folder / "two_inverters.gds")
-    assert result.returncode == 0, result.stderr
+    result = plan.plan(json.loads((CASES / "two_inverters.json").read_text()))
+    path = folder / "two_inverters.json"
+    plan.write_atomic(path, json.dumps(result, indent=1) + "\n")
+    return path, result
+
+
+@pytest.fixture(scope="module")
+def drawn(planned):
+    path, result = planned
+    target = path.with_suffix(".gds")
+    run = run_stick(path, target)
+    assert run.returncode == 0, run.stderr
     layout = db.Layout()
-    layout.read(str(folder / "two_inverters.gds"))
-    return layout
+    layout.read(str(target))
+    return layout, result
 
 
 # NORMAL DRAWING
 def test_one_flat_cell_on_the_planned_width(drawn):
-    assert drawn.cells() == 1
-    cell = drawn.top_cell()
-    boundary = shapes(drawn, cell, 189, 4)
-    assert len(boundary) == 1
-    stick = json.loads((CASES / "two_inverters.json").read_text())
-    assert boundary[0].dbox.width() == pytest.approx(plan.plan(stick)["width"])
-    assert boundary[0].dbox.height() == pytest.approx(plan.HEIGHT)
+    layout, result = drawn
+    assert layout.cells() == 1
+    cell = layout.top_cell()
+    boundary = list(region(layout, cell, "prBoundary.boundary").each())
+    assert [p.bbox() for p in boundary] == [db.Box(0, 0, round(result["width"] * 1000), 3780)]
 
 
-def test_pcells_leave_no_pin_text_or_marker(drawn):
-    cell = drawn.top_cell()
-    for layer, datatype in PCELL_ONLY_LAYERS:
-        found = shapes(drawn, cell, layer, datatype)
-        assert not found, f"layer {layer}/{datatype} kept {len(found)} PCell shapes"
-    # only the cell's own pins remain
-    assert len(shapes(drawn, cell, 8, 2)) == 4
+def test_pcells_leave_only_their_gates(drawn):
+    layout, result = drawn
+    cell = layout.top_cell()
+    names = {value: name for name, value in LAYERS.items()}
+    used = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if not cell.shapes(index).is_empty():
+            used.add(names.get((info.layer, info.datatype), str(info)))
+    assert used <= set(DRAWN_LAYERS)
+    width = round(result["width"] * 1000)
+    activ = {p.bbox() for p in region(layout, cell, "Activ").each()}
+    row = {b for b in activ if b.left <= 0 and b.right >= width}
+    assert activ - row == boxes(result["activ"])
+    stripes = {p.bbox() for p in region(layout, cell, "GatPoly").each()} - boxes(result["poly"])
+    gates = {(round(d["x"] * 1000), round(d["l"] * 1000)) for d in result["devices"].values()}
+    assert {(b.center().x, b.width()) for b in stripes} == gates
+    texts = [s.text.string for i in layout.layer_indexes() for s in cell.shapes(i).each() if s.is_text()]
+    assert set(texts) == set(result["ports"])
 
 
-def test_every_port_has_one_label_on_its_pin(drawn):
-    cell = drawn.top_cell()
-    labels = {s.text.string: s.text.trans.disp for s in shapes(drawn, cell, 8, 25)}
-    assert sorted(labels) == ["A", "VDD", "VSS", "Y"]
-    pins = [s.polygon for s in shapes(drawn, cell, 8, 2)]
-    for name, point in labels.items():
-        assert sum(1 for p in pins if p.inside(point)) == 1, name
+def test_every_pin_piece_has_pin_shape_and_label(drawn):
+    layout, result = drawn
+    cell = layout.top_cell()
+    pins = region(layout, cell, "Metal1.pin")
+    index = layout.find_layer(*LAYERS["Metal1.text"])
+    labels = [s.text for s in cell.shapes(index).each() if s.is_text()]
+    signals = [p for p in result["ports"] if p not in ("VDD", "VSS")]
+    assert signals
+    for net in signals:
+        metal = db.Region([db.Box(*(round(v * 1000) for v in rect)) for rect in result["metal1"][net]])
+        metal.merge()
+        for polygon in metal.each():
+            assert (db.Region(polygon) - pins).is_empty(), (net, str(polygon))
+            inside = {t.string for t in labels if polygon.inside(t.trans.disp.to_p())}
+            assert inside == {net}, (net, str(polygon))
 
 
-def test_two_gates_crossed_by_straight_poly(drawn):
-    cell = drawn.top_cell()
-    gates = db.Region(cell.begin_shapes_rec(drawn.find_layer(5, 0))) & \
-        db.Region(cell.begin_shapes_rec(drawn.find_layer(1, 0)))
+def test_gates_are_straight_vertical_stripes_over_activ(drawn):
+    layout, result = drawn
+    cell = layout.top_cell()
+    gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
     gates.merge()
-    assert gates.count() == 4
-    assert all(g.is_box() and g.bbox().width() == 130 for g in gates.each())
+    expected = {(round(d["x"] * 1000), round(d["l"] * 1000), round(d["w"] * 1000)) for d in result["devices"].values()}
+    assert all(g.is_box() for g in gates.each())
+    assert {(g.bbox().center().x, g.bbox().width(), g.bbox().height()) for g in gates.each()} == expected
+    assert gates.count() == len(result["devices"])
 
 
 # BAD INPUT
@@ -93,46 +127,29 @@ def expect_failure(result, target, *words):
     assert not list(Path(target).parent.glob("*.partial*"))
 
 
-def test_missing_json_fails(tmp_path):
+def test_missing_plan_fails(tmp_path):
     source = tmp_path / "absent.json"
     result = run_stick(source, tmp_path / "out.gds")
-    expect_failure(result, tmp_path / "out.gds", str(source), "no such stick JSON")
+    expect_failure(result, tmp_path / "out.gds", f"stick: {source}: no such plan JSON")
 
 
-def test_garbled_json_fails(tmp_path):
+def test_garbled_plan_fails(tmp_path, planned):
     source = tmp_path / "garbled.json"
-    source.write_text(CASES.joinpath("two_inverters.json").read_text()[:200])
+    source.write_text(planned[0].read_text()[:200])
     result = run_stick(source, tmp_path / "out.gds")
-    expect_failure(result, tmp_path / "out.gds", str(source), "garbled JSON")
+    expect_failure(result, tmp_path / "out.gds", f"stick: {source}: garbled JSON")
 
 
-def test_wrong_technology_fails(tmp_path):
-    stick = json.loads((CASES / "two_inverters.json").read_text())
-    stick["technology"] = "nokit"
-    source = tmp_path / "nokit.json"
-    source.write_text(json.dumps(stick))
+def test_stick_instead_of_plan_fails(tmp_path):
+    source = CASES / "two_inverters.json"
     result = run_stick(source, tmp_path / "out.gds")
-    expect_failure(result, tmp_path / "out.gds", str(source), "technology 'nokit' is not sg13g2")
+    expect_failure(result, tmp_path / "out.gds", f"stick: {source}: not a plan JSON written by layout/plan.py")
 
 
-def test_unknown_device_fails(tmp_path):
-    stick = json.loads((CASES / "two_inverters.json").read_text())
-    stick["columns"][0]["n"]["device"] = "Mnone"
-    source = tmp_path / "unknown.json"
-    source.write_text(json.dumps(stick))
-    result = run_stick(source, tmp_path / "out.gds")
-    expect_failure(result, tmp_path / "out.gds", str(source), "unknown device 'Mnone'")
-
-
-def test_kit_technology_not_found_fails(tmp_path):
-    result = run_stick(CASES / "two_inverters.json", tmp_path / "out.gds", klayout_path=str(tmp_path))
-    expect_failure(result, tmp_path / "out.gds", "no technology sg13g2")
-
-
-def test_missing_field_fails(tmp_path):
-    stick = json.loads((CASES / "two_inverters.json").read_text())
-    del stick["columns"]
-    source = tmp_path / "no_columns.json"
-    source.write_text(json.dumps(stick))
-    result = run_stick(source, tmp_path / "out.gds")
-    expect_failure(result, tmp_path / "out.gds", str(source), "stick field 'columns' is missing")
+def test_plan_without_a_field_fails(tmp_path, planned):
+    result = json.loads(planned[0].read_text())
+    del result["pins"]
+    source = tmp_path / "no_pins.json"
+    source.write_text(json.dumps(result))
+    run = run_stick(source, tmp_path / "out.gds")
+    expect_failure(run, tmp_path / "out.gds", f"stick: {source}: the plan has no pins")

@@ -62,7 +62,7 @@ A device column is an object with exactly the keys `n` and `p`. Each is `null` o
 - Gate to contacted diffusion is L/2 + Cnt_f + Cnt_a/2, so two 0.13 um gates around a contact sit at the kit's contacted pitch of 0.51 um.
 - Series gates close to Gat_b plus the pad beside the stripe (0.395 um) where their poly contacts can sit one above the other, and to the pad pitch (0.48 um) where the gap allows only one height.
 - A tap column sits 0.51 um from the diffusion contacts on either side, so the column costs 1.53 um between two gates.
-- When routing fails, the planner adds room in steps of 0.51 um at the contacted joints nearest the middle of the cell, up to six steps, and tries again.
+- When routing fails, the planner adds room in steps of 0.51 um at the contacted, broken and tap joints nearest the middle of the cell, up to six steps, and tries again.
 
 ## Routing
 
