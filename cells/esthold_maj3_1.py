@@ -24,16 +24,17 @@ class esthold_maj3_1:
 module = esthold_maj3_1
 
 # Columns and strips
-#   NMOS  Y | VSS | core_n1 | yb | core_n2 | VSS | core_n2
-#   PMOS  Y | VDD | core_p1 | yb | core_p2 | VDD | core_p2
-# The planner joins the two core_n2 and the two core_p2 strips on a Metal2 track.
+#   NMOS  VSS | core_n2 | yb | core_n1 | VSS || core_n2 | VSS | Y
+#   PMOS  VDD | core_p2 | yb | core_p1 | VDD || core_p2 | VDD | Y
+# B, C, B stand together so that one Metal1 line joins the two B gates over C. The two A gates
+# sit side by side, and the output inverter shares VSS and VDD with the second.
 columns = [
-    ("Mout_n", "Mout_p"),  # gate yb
-    ("Mcore_na1", "Mcore_pa1"),  # gate A
-    ("Mcore_nb1", "Mcore_pb1"),  # gate B
-    ("Mcore_nc", "Mcore_pc"),  # gate C
     ("Mcore_nb2", "Mcore_pb2"),  # gate B
+    ("Mcore_nc", "Mcore_pc"),  # gate C
+    ("Mcore_nb1", "Mcore_pb1"),  # gate B
+    ("Mcore_na1", "Mcore_pa1"),  # gate A
     ("Mcore_na2", "Mcore_pa2"),  # gate A
+    ("Mout_n", "Mout_p"),  # gate yb
 ]
 
 groups = {}

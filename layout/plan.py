@@ -32,6 +32,8 @@ RAIL_HALF = 220
 ROW_PITCH = 170
 ROWS = tuple(530 + ROW_PITCH * k for k in range(17))
 EDGE_MARGIN = 120
+# Metal1 of ours keeps this far from the cell edge, so that two cells side by side keep M1_b.
+EDGE_CLEARANCE = 100
 
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 SIDES = ("n", "p")
@@ -578,7 +580,7 @@ class Grid:
                 for k in range(1, steps):
                     filled.append(a + k * gap // steps)
         filled.append(ordered[-1])
-        low_limit = 100 + size.metal1_width // 2
+        low_limit = EDGE_CLEARANCE + size.metal1_width // 2
         x = filled[0] - 255
         while x >= low_limit:
             filled.insert(0, x)
@@ -593,6 +595,7 @@ class Grid:
         half1 = size.metal1_width // 2
         half2 = size.metal2_node // 2
         metal2_limit = size.metal2_space // 2 + half2
+        via_limit = EDGE_CLEARANCE + size.via1 // 2 + size.via1_endcap
         for s, x in enumerate(self.slots):
             for r, y in enumerate(ROWS):
                 self.node[("m1", s, r)] = self.add("m1", [("Metal1", centred(x, y, size.metal1_width,
@@ -615,7 +618,7 @@ class Grid:
                         edge = self.add("m2v", [("Metal2", (x - half, y, x + half, y2))],
                                         METAL2_FACTOR * um(y2 - y), (x, y))
                         self.link(self.node[("m2", s, r)], self.node[("m2", s, r + 1)], edge)
-                if ("m2", s, r) in self.node:
+                if ("m2", s, r) in self.node and via_limit <= x <= width - via_limit:
                     via_metal1 = centred(x, y, size.via1 + 2 * size.via1_endcap, size.via1 + 2 * size.via1_side)
                     via_metal2 = centred(x, y, size.metal2_node, size.via1 + 2 * size.via1_endcap)
                     shapes = [("Via1", centred(x, y, size.via1, size.via1)), ("Metal1", via_metal1),
@@ -667,8 +670,11 @@ def build_terminals(placement, front, grid):
         y = contact_rows[d["side"]]
         d["contact_y"] = y
         contacts.append(centred(d["x"], y, size.contact, size.contact))
-        low = y - size.half_contact - size.metal1_endcap
-        high = y + size.half_contact + size.metal1_endcap
+        # Take the Metal1 end caps of a diffusion contact sideways, which frees the row above it.
+        low = y - size.half_contact
+        high = y + size.half_contact
+        reach = size.half_contact + size.metal1_endcap
+        cap = (d["x"] - reach, low, d["x"] + reach, high)
         rail = RAILS[SIDE_TYPE[d["side"]]]
         if d["net"] == rail:
             if d["side"] == "n":
@@ -676,8 +682,9 @@ def build_terminals(placement, front, grid):
             else:
                 rect = (d["x"] - half1, low, d["x"] + half1, HEIGHT)
             fixed.append((rail, "Metal1", rect, None))
+            fixed.append((rail, "Metal1", cap, None))
             continue
-        rect = (d["x"] - half1, low, d["x"] + half1, high)
+        rect = cap
         fixed.append((d["net"], "Metal1", rect, None))
         node = grid.node[("m1", grid.slot_of(d["x"]), grid.row_of(y))]
         terminal(d["net"])["fixed"].append(node)
@@ -773,7 +780,7 @@ def pad_candidates(grid, tracks):
     width = m2_pitch - step_x + 2 * reach_x
     height = m1_pitch - step_y + 2 * reach_y
     half = size.metal1_width // 2
-    limit = 100
+    limit = EDGE_CLEARANCE
     low_y = ROWS[0] - half
     high_y = ROWS[-1] + half
     candidates = []
@@ -1377,14 +1384,14 @@ def grow_to_area(name, net, shapes, area, width, space, layer, cell_width):
                max(r[3] for r in piece))
         for direction in ("up", "down", "right", "left"):
             if direction in ("up", "down"):
-                length = -(-missing // (box[2] - box[0])) + 5
+                length = grid_up(-(-missing // (box[2] - box[0])), 5)
                 stub = ((box[0], box[3], box[2], box[3] + length) if direction == "up"
                         else (box[0], box[1] - length, box[2], box[1]))
             else:
-                length = -(-missing // (box[3] - box[1])) + 5
+                length = grid_up(-(-missing // (box[3] - box[1])), 5)
                 stub = ((box[2], box[1], box[2] + length, box[3]) if direction == "right"
                         else (box[0] - length, box[1], box[0], box[3]))
-            inside = 100 <= stub[0] and stub[2] <= cell_width - 100 and ROWS[0] - 80 <= stub[1] and \
+            inside = EDGE_CLEARANCE <= stub[0] and stub[2] <= cell_width - EDGE_CLEARANCE and ROWS[0] - 80 <= stub[1] and \
                 stub[3] <= ROWS[-1] + 130
             if inside and not any(too_close(stub, o, space) for o in others):
                 result.append(stub)
@@ -1394,6 +1401,10 @@ def grow_to_area(name, net, shapes, area, width, space, layer, cell_width):
                                 f"minimum area and has no room to grow", net, layer,
                                 [(box[0] - width, box[1] - width, box[2] + width, box[3] + width)])
     return result
+
+
+def grid_up(value, grid):
+    return -(-value // grid) * grid
 
 
 def spacing_check(name, shapes, space, layer):
