@@ -47,8 +47,8 @@ FIELDS = ("cell", "generator", "technology", "ports", "directions", "devices",
 ROUNDS = 60
 PAD_ATTEMPTS = 4
 GEOMETRY_RETRIES = 8
-PRESENT_START = 0.5
-PRESENT_GROWTH = 1.3
+PRESENT_START = 0.2
+PRESENT_GROWTH = 1.4
 HISTORY_STEP = 1.0
 VIA_COST = 1.5
 METAL2_FACTOR = 3.0
@@ -1315,15 +1315,16 @@ def fill_notches(name, net, shapes, space, layer):
                 a, b = mine[i], mine[j]
                 if touching(a, b) or not too_close(a, b, space):
                     continue
-                if any(all(covered(piece, mine) for piece in option) for option in bridges(a, b)):
+                options = bridges(a, b)
+                if not options or any(all(covered(piece, mine) for piece in option) for option in options):
                     continue
-                for bridge in bridges(a, b):
+                for bridge in options:
                     if not any(too_close(piece, o, space) for piece in bridge for o in others):
                         break
                 else:
                     raise GeometryError(f"{name}: {layer} of net {net} leaves a notch near "
                                         f"{um(a[2])} {um(a[3])} that cannot be filled", net, layer,
-                                        [piece for option in bridges(a, b) for piece in option])
+                                        [piece for option in options for piece in option])
                 mine.extend(bridge)
                 changed = True
                 break
@@ -1334,6 +1335,15 @@ def fill_notches(name, net, shapes, space, layer):
 
 def bridges(a, b):
     """Ways to join two nearby pieces: straight across the gap, or an L round a corner."""
+    options = []
+    for option in joins(a, b):
+        pieces = [r for r in option if r[0] < r[2] and r[1] < r[3]]
+        if pieces:
+            options.append(pieces)
+    return options
+
+
+def joins(a, b):
     low_x, high_x = max(a[0], b[0]), min(a[2], b[2])
     low_y, high_y = max(a[1], b[1]), min(a[3], b[3])
     if low_x < high_x:

@@ -328,8 +328,9 @@ def test_split_gate_device_without_gate_net_fails(capsys, tmp_path, gate):
 
 
 def test_net_that_cannot_be_routed_names_the_nets(capsys, tmp_path, monkeypatch):
-    # two_inverters routes only with one step of added room, so at its least width the nets still clash.
+    # two_inverters needs several rounds of negotiation at its least width, so one round leaves nets clashing.
     monkeypatch.setattr(plan, "EXTRA_SITES", 0)
+    monkeypatch.setattr(plan, "ROUNDS", 1)
     message = fails(capsys, tmp_path, CASES / "two_inverters.json")
     found = re.search(rf"nets ([\w, ]+) still share routing room after {plan.ROUNDS} rounds", message)
     assert found, message

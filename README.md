@@ -36,8 +36,8 @@ No release is cut while `signoff/pending` holds a row.
 
 | Cell | Function | Views built |
 |---|---|---|
-| `esthold_celem2_1` | dual-input inverting C-element with weak keeper, sized in `doc/sizing/celem2_keeper.md`, 5.28 um wide | CDL, GDS, LEF with antenna areas |
-| `esthold_maj3_1` | three-input majority voter, Y = AB + BC + CA, 6.24 um wide | CDL, GDS, LEF with antenna areas |
+| `esthold_celem2_1` | dual-input inverting C-element with weak keeper, sized in `doc/sizing/celem2_keeper.md`, 4.80 um wide | CDL, GDS, LEF with antenna areas |
+| `esthold_maj3_1` | three-input majority voter, Y = AB + BC + CA, 4.80 um wide | CDL, GDS, LEF with antenna areas |
 
 The other cells, their Liberty, Verilog and datasheets, the decks, the upset benches and the routed block are rows in `signoff/pending`.
 

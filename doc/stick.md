@@ -52,7 +52,7 @@ A device column is an object with exactly the keys `n` and `p`. Each is `null` o
 - Cell height 3.78 um and width a whole number of 0.48 um sites.
 - Rails, rail taps, tap contacts, NWell and pSD are read at run time from the kit's `sg13g2_inv_1` and stretched to the cell width.
 - Actives sit against their rail side. NMOS actives start at y = 0.55 um and PMOS actives end at y = 3.23 um. Those are the nearest places to the rails that keep the pSD enclosure and spacing of the gates (pSD.i, pSD.j) and the poly end caps clear of the rail taps (Gat.d).
-- Every diffusion contact therefore lies on one of two rows, y = 0.70 um and y = 3.08 um, and the band between them is left to gate contacts and wiring.
+- Every diffusion contact therefore lies on one of two rows, y = 0.70 um and y = 3.08 um, and the band between them is left to gate contacts and wiring. A signal contact takes its Metal1 end caps sideways (M1_c1 asks for one at each corner), which leaves the next row free for wiring. A rail contact ends its stub in the same sideways cap.
 - Design-rule values are read by their rule names from the kit's `sg13g2_tech_default.json` (`esthold/rules.py`). The few row positions above are ours and stand at the top of `layout/plan.py`.
 
 ## Placement
@@ -82,16 +82,16 @@ A device column is an object with exactly the keys `n` and `p`. Each is `null` o
 
 ## Results
 
-The plan step printed these figures in the build of issue 6 (`make`, then `build/plan/NAME.json`).
+The plan step printed these figures in the last build of issue 6 (`make`, then `build/plan/NAME.json`).
 
 | Cell | Width | Metal2 tracks blocked | Least access per pin |
 |---|---|---|---|
-| `esthold_celem2_1` | 5.28 um (11 sites) | 2 of 13 | 1 |
-| `esthold_maj3_1` | 6.24 um (13 sites) | 8 of 15 | 1 |
+| `esthold_celem2_1` | 4.80 um (10 sites) | 4 of 12 | 1 |
+| `esthold_maj3_1` | 4.80 um (10 sites) | 4 of 12 | 1 |
 
-Both are wider than the 4.80 um of the drawing before issue 6, and both widths stand in `signoff/pending`.
+Both keep the 4.80 um of the drawing before issue 6. The voter's columns run B, C, B, A, A and the output inverter, so that one Metal1 line joins the two B gates over C.
 
 ## Limits
 
-- The planning cases of `tests/test_planning_cases.py` do not route yet. The flip-flop with reset fails at every width up to 11.04 um, the DICE core up to 8.64 um, and the two copies up to 20.64 um. The placement of the DICE core keeps every group apart, with 2.17 um for x1-x3 and x2-x4 and 2.85 um for each directed neighbouring pair. These are listed misses in `signoff/pending`.
+- The planning cases of `tests/test_planning_cases.py` do not route yet. The flip-flop with reset fails at every width up to 11.04 um, the DICE core up to 8.64 um, and the two copies up to 20.64 um. In the flip-flop each clock net drives the NMOS of two split columns and the PMOS of two others, so the two clock lines must cross, and the router leaves them sharing room. The placement of the DICE core keeps every group apart, with 2.17 um for x1-x3 and x2-x4 and 2.85 um for each directed neighbouring pair. These are listed misses in `signoff/pending`.
 - A plan that fails tries seven widths of up to 60 rounds each, so it takes about a minute before it stops.
