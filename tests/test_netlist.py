@@ -198,10 +198,13 @@ def test_columns_and_strips(built, cell):
     assert gates == EXPECTED[cell]["gates"]
     for side in ("n", "p"):
         entries = [c[side] for c in stick["columns"]]
-        strip = [entries[0]["left"]] + [e["right"] for e in entries]
+        strips = [[entries[0]["left"], entries[0]["right"]]]
         for a, b in zip(entries, entries[1:]):
-            assert a["right"] == b["left"], f"{side} strip breaks between {a['device']} and {b['device']}"
-        assert strip == EXPECTED[cell]["strips"][side]
+            if a["right"] == b["left"]:
+                strips[-1].append(b["right"])
+            else:
+                strips.append([b["left"], b["right"]])
+        assert strips == EXPECTED[cell]["strips"][side]
 
 
 # TEST CELLS
