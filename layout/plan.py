@@ -45,7 +45,6 @@ FIELDS = ("cell", "generator", "technology", "ports", "directions", "devices",
 
 # ROUTING
 ROUNDS = 60
-PAD_ATTEMPTS = 4
 GEOMETRY_RETRIES = 8
 PRESENT_START = 0.2
 PRESENT_GROWTH = 1.4
@@ -155,7 +154,6 @@ class Dimensions:
 
         self.grid = rule("grid")
         self.contact = rule("Cnt_a")
-        self.contact_space = rule("Cnt_b")
         self.activ_enclosure = rule("Cnt_c")
         self.poly_enclosure = rule("Cnt_d")
         self.poly_contact_to_activ = rule("Cnt_e")
@@ -168,7 +166,6 @@ class Dimensions:
         self.metal1_space = rule("M1_b")
         self.metal1_endcap = rule("M1_c1")
         self.metal1_area = nm(nm(rules["M1_d"]))
-        self.metal1_wide_space = rule("M1_e")
         self.via1 = rule("V1_a")
         self.via1_space = rule("V1_b")
         self.via1_side = rule("V1_c")
@@ -438,7 +435,6 @@ def front_end(placement):
     size = placement.size
     columns = placement.columns
     activ = []
-    regions = []
     pcells = {}
     fixed_poly = []
     for index, column in enumerate(columns):
@@ -552,7 +548,7 @@ def tap_shapes(placement, x):
 class Grid:
     """Routing resources with their shapes, and which resources conflict."""
 
-    def __init__(self, placement, front):
+    def __init__(self, placement):
         self.placement = placement
         self.size = size = placement.size
         self.shapes = []
@@ -563,9 +559,6 @@ class Grid:
         self.position = []
         self.node = {}
         self.via = {}
-        self.gate_options = {}
-        self.fixed = []
-        self.front = front
         width = placement.width
 
         # slots
@@ -590,7 +583,6 @@ class Grid:
             filled.append(x)
             x += 255
         self.slots = [s - s % size.grid for s in filled]
-        self.gate_slots = {x: index for index, x in enumerate(placement.gates) if not placement.is_tap(index)}
 
         half1 = size.metal1_width // 2
         half2 = size.metal2_node // 2
@@ -658,7 +650,6 @@ def build_terminals(placement, front, grid):
         return nets.setdefault(net, dict(fixed=[], gates=[], pad=None))
 
     # Nothing of ours runs beside a rail for more than 1 um, so M1_e does not apply there.
-    wide = size.metal1_space
     fixed.append(("VSS", "Metal1", (0, -RAIL_HALF, width, RAIL_HALF), None))
     fixed.append(("VDD", "Metal1", (0, HEIGHT - RAIL_HALF, width, HEIGHT + RAIL_HALF), None))
     contacts = []
@@ -784,8 +775,11 @@ def pad_candidates(grid, tracks):
     low_y = ROWS[0] - half
     high_y = ROWS[-1] + half
     candidates = []
-    first_x = math.ceil((limit + reach_x) / step_x) * step_x
-    first_y = math.ceil((low_y + reach_y) / step_y) * step_y
+    # Via centres fall on the track offsets modulo the lattice step, in every placement class.
+    shift_x = m2_offset % step_x
+    shift_y = m1_offset % step_y
+    first_x = math.ceil((limit + reach_x - shift_x) / step_x) * step_x + shift_x
+    first_y = math.ceil((low_y + reach_y - shift_y) / step_y) * step_y + shift_y
     x = first_x
     while x - reach_x + width <= grid.placement.width - limit:
         y = first_y
@@ -808,64 +802,6 @@ def pad_candidates(grid, tracks):
             y += step_y * 2
         x += step_x * 2
     return candidates
-
-
-def choose_pads(grid, nets, ports, candidates, attempt):
-    """Place the pins' pads one by one, each near its own net and clear of what other nets need."""
-    size = grid.size
-    order = ports[attempt % len(ports):] + ports[:attempt % len(ports)] if ports else []
-    if attempt >= len(ports):
-        order.reverse()
-    chosen = {}
-    taken = []
-    for port in order:
-        info = nets[port]
-        points = [grid.shapes[v][0][1] for v in info["fixed"]] + \
-                 [grid.shapes[o][-1][1] for g in info["gates"] for o in g["options"]]
-        best = None
-        for candidate in candidates:
-            rect = candidate["rect"]
-            if grid.owner_fixed[candidate["pad"]] - {port}:
-                continue
-            if any(too_close(rect, other, size.metal1_space + size.metal1_width) for other in taken):
-                continue
-            penalty = 0.0
-            dead = False
-            for other, other_info in nets.items():
-                if other == port:
-                    continue
-                for gate in other_info["gates"]:
-                    alive = sum(1 for option in gate["options"]
-                                if not too_close(grid.shapes[option][-1][1], rect, size.metal1_space))
-                    if not alive:
-                        dead = True
-                        break
-                    penalty += 0.4 * (len(gate["options"]) - alive) / len(gate["options"])
-                for node in other_info["fixed"]:
-                    if too_close(grid.shapes[node][0][1], rect, 2 * size.metal1_space + size.metal1_width):
-                        penalty += 0.5
-                if dead:
-                    break
-            if dead:
-                continue
-            reach = min(math.sqrt(distance_squared(rect, point)) for point in points) / 1000
-            score = (reach + penalty, rect[1], rect[0])
-            if best is None or score < best[0]:
-                best = (score, candidate)
-        if best is None:
-            return None
-        chosen[port] = best[1]
-        taken.append(best[1]["rect"])
-    return chosen
-
-
-def fence_pads(grid, pads, size):
-    index = {}
-    for port, candidate in pads.items():
-        for layer, rect in grid.shapes[candidate["pad"]]:
-            index.setdefault(layer, SpatialIndex()).add(rect, (port, size.spacing[layer]))
-    for resource, shapes in enumerate(grid.shapes):
-        grid.owner_fixed[resource] |= blocked_by(index, shapes, size.metal2_space)
 
 
 # ROUTER
@@ -1144,7 +1080,7 @@ def lay_out(placement, stick, rules, tracks, extra):
     size = placement.size
     name = placement.name
     front = front_end(placement)
-    grid = Grid(placement, front)
+    grid = Grid(placement)
     nets, fixed, index, contacts, taps, gate_terminals = build_terminals(placement, front, grid)
     for net, info in nets.items():
         if net in RAILS.values() and info["gates"]:
@@ -1173,8 +1109,15 @@ def lay_out(placement, stick, rules, tracks, extra):
         low, high = nets[port]["window"]
         nets[port]["pads"] = [c for c in candidates if low <= c["rect"][0] and c["rect"][2] <= high]
         if not nets[port]["pads"]:
-            raise RoutingError(f"{name}: pin {port} finds no place for a pad that holds an on-track via "
-                               f"at every placement class")
+            band = (EDGE_CLEARANCE, ROWS[0] - size.metal1_width // 2, placement.width - EDGE_CLEARANCE,
+                    ROWS[-1] + size.metal1_width // 2)
+            count, where = pin_access.least_access([[um(v) for v in band]], [], um(placement.width), um(HEIGHT),
+                                                   tracks, rules)
+            if count:
+                raise RoutingError(f"{name}: pin {port} finds no place for its pad near its terminals")
+            raise RoutingError(f"{name}: pin {port} has no on-track access point at {where[0]} x offset "
+                               f"{where[1]} y offset {where[2]}, since no pad within the cell reaches every "
+                               f"placement class")
     router = Router(grid, nets, size, order)
     try:
         rounds = router.run()

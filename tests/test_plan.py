@@ -345,19 +345,32 @@ def track_file(tmp_path, metal1_offset=0.0, metal1_pitch=0.48):
     return path
 
 
-def test_pin_off_the_via_lattice_names_pin_and_class(capsys, tmp_path, monkeypatch):
-    # A Metal1 offset of 30 nm puts the tracks between the 60 nm lattice steps that the pads are built on.
-    # One width is enough, since the pads stand on that lattice at every width, and stack2 routes at its least.
+def test_pads_follow_a_track_offset(capsys, tmp_path, monkeypatch):
+    # A Metal1 offset of 30 nm moves the tracks half a lattice step, and the pads must move with them.
     monkeypatch.setattr(plan, "EXTRA_SITES", 0)
     tracks = track_file(tmp_path, metal1_offset=0.03)
-    message = fails(capsys, tmp_path, CASES / "stack2.json", "--tracks", str(tracks))
+    out = tmp_path / "stack2.plan.json"
+    assert plan.main([str(CASES / "stack2.json"), "--out", str(out), "--tracks", str(tracks)]) == 0
+    result = json.loads(out.read_text())
+    for pin, count in result["report"]["least_access"].items():
+        assert count >= 1, pin
+
+
+def test_pin_off_the_via_lattice_names_pin_and_class(capsys, tmp_path, monkeypatch):
+    # Shift every pad 30 nm off the lattice, as a planner fault would, so that the access count must catch it.
+    original = plan.pad_candidates
+
+    def shifted(grid, tracks):
+        m2_offset, m2_pitch, m1_offset, m1_pitch = tracks
+        return original(grid, (m2_offset, m2_pitch, m1_offset + 0.03, m1_pitch))
+
+    monkeypatch.setattr(plan, "pad_candidates", shifted)
+    monkeypatch.setattr(plan, "EXTRA_SITES", 0)
+    message = fails(capsys, tmp_path, CASES / "stack2.json")
     assert re.search(r"stack2: pin [ABY] has no on-track access point at (N|FS|FN|S) x offset \d y offset \d",
                      message), message
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="with a Metal1 pitch taller than any pad the planner finds no pad place and names the "
-                          "pin, but not the placement class that no pad can reach")
 def test_pitch_no_pad_can_cover_names_pin_and_class(capsys, tmp_path):
     tracks = track_file(tmp_path, metal1_pitch=4.8)
     message = fails(capsys, tmp_path, CASES / "two_inverters.json", "--tracks", str(tracks))

@@ -75,7 +75,8 @@ A device column is an object with exactly the keys `n` and `p`. Each is `null` o
 
 ## Pins
 
-- Every signal pin gets a Metal1 pad of 0.65 x 0.63 um on the 60 nm lattice of the flow's tracks (`make_tracks.tcl`, Metal2 at an x pitch of 0.42 um and Metal1 at a y pitch of 0.48 um). Such a pad holds a Via1 with its Metal1 enclosure on a Metal2 and a Metal1 track at each of the 7 x offsets and 8 y offsets, in every orientation.
+- Every signal pin gets a Metal1 pad of 0.65 x 0.63 um on the 60 nm lattice of the flow's tracks (`make_tracks.tcl`, Metal2 at an x pitch of 0.42 um and Metal1 at a y pitch of 0.48 um), shifted by the tracks' offsets. Such a pad holds a Via1 with its Metal1 enclosure on a Metal2 and a Metal1 track at each of the 7 x offsets and 8 y offsets, in every orientation. The pad size follows from the pitches, so another track file gives other pads.
+- A pin for which no pad within the cell can reach every class stops the step, naming the pin and the first class that the whole wiring band misses.
 - The router picks each pad among the lattice places, like any other resource, and keeps other nets' Metal2 off it.
 - After routing, `esthold/access.py` counts the access points of every pin at all 224 placement classes. A pin with none at some class stops the step and names the pin and the class. The least count per pin is printed.
 - Every Metal1 piece of a pin's net carries `Metal1.pin` and a label, so the LEF gives the whole net under the pin.
