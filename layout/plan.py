@@ -52,7 +52,7 @@ HISTORY_STEP = 1.0
 VIA_COST = 1.5
 METAL2_FACTOR = 3.0
 SEARCH_MARGIN = 2000
-EXTRA_SITES = 6
+ROOM_STEPS = 6
 ROOM_STEP = 255
 
 
@@ -1052,13 +1052,13 @@ def plan(stick, rules=None, tracks=None):
     tracks = tracks if tracks is not None else kit_tracks.metal_tracks(kit_tracks.load())
     size = Dimensions(rules)
     errors = []
-    for extra in range(EXTRA_SITES + 1):
-        placement = Placement(stick, size).place(extra)
+    for steps in range(ROOM_STEPS + 1):
+        placement = Placement(stick, size).place(steps)
         try:
-            return lay_out(placement, stick, rules, tracks, extra)
+            return lay_out(placement, stick, rules, tracks, steps)
         except RoutingError as error:
             errors.append(str(error))
-    raise PlanError(f"{errors[-1]} (tried {EXTRA_SITES + 1} widths up to "
+    raise PlanError(f"{errors[-1]} (tried {ROOM_STEPS + 1} placements up to "
                     f"{um(placement.width)} um)")
 
 
@@ -1076,7 +1076,7 @@ class GeometryError(RoutingError):
         self.places = places
 
 
-def lay_out(placement, stick, rules, tracks, extra):
+def lay_out(placement, stick, rules, tracks, steps):
     size = placement.size
     name = placement.name
     front = front_end(placement)
@@ -1183,7 +1183,7 @@ def lay_out(placement, stick, rules, tracks, extra):
         "metal2": {net: rects(items) for net, items in sorted(metal2.items())},
         "via1": {net: rects(items) for net, items in sorted(via1.items())},
         "pins": pins,
-        "report": dict(rounds=rounds, extra_sites=extra, metal2_tracks_blocked=blocked, metal2_tracks=total,
+        "report": dict(rounds=rounds, room_steps=steps, metal2_tracks_blocked=blocked, metal2_tracks=total,
                        least_access={port: pins[port]["access"] for port in ports}, groups=groups),
     }
 

@@ -81,7 +81,7 @@ def test_shared_contact_gives_contacted_pitch(plans, rules):
     devices = result["devices"]
     pitch = devices["MN2"]["x"] - devices["MN1"]["x"]
     # Routing room comes in steps of one contacted pitch, all at the only joint.
-    assert pitch - CONTACTED_PITCH * result["report"]["extra_sites"] == pytest.approx(CONTACTED_PITCH)
+    assert pitch - CONTACTED_PITCH * result["report"]["room_steps"] == pytest.approx(CONTACTED_PITCH)
     unrouted = plan.Placement(load("two_inverters"), plan.Dimensions(rules)).place(0)
     assert (unrouted.gates[1] - unrouted.gates[0]) / 1000 == pytest.approx(CONTACTED_PITCH)
 
@@ -329,7 +329,7 @@ def test_split_gate_device_without_gate_net_fails(capsys, tmp_path, gate):
 
 def test_net_that_cannot_be_routed_names_the_nets(capsys, tmp_path, monkeypatch):
     # two_inverters needs several rounds of negotiation at its least width, so one round leaves nets clashing.
-    monkeypatch.setattr(plan, "EXTRA_SITES", 0)
+    monkeypatch.setattr(plan, "ROOM_STEPS", 0)
     monkeypatch.setattr(plan, "ROUNDS", 1)
     message = fails(capsys, tmp_path, CASES / "two_inverters.json")
     found = re.search(rf"nets ([\w, ]+) still share routing room after {plan.ROUNDS} rounds", message)
@@ -347,7 +347,7 @@ def track_file(tmp_path, metal1_offset=0.0, metal1_pitch=0.48):
 
 def test_pads_follow_a_track_offset(capsys, tmp_path, monkeypatch):
     # A Metal1 offset of 30 nm moves the tracks half a lattice step, and the pads must move with them.
-    monkeypatch.setattr(plan, "EXTRA_SITES", 0)
+    monkeypatch.setattr(plan, "ROOM_STEPS", 0)
     tracks = track_file(tmp_path, metal1_offset=0.03)
     out = tmp_path / "stack2.plan.json"
     assert plan.main([str(CASES / "stack2.json"), "--out", str(out), "--tracks", str(tracks)]) == 0
@@ -365,7 +365,7 @@ def test_pin_off_the_via_lattice_names_pin_and_class(capsys, tmp_path, monkeypat
         return original(grid, (m2_offset, m2_pitch, m1_offset + 0.03, m1_pitch))
 
     monkeypatch.setattr(plan, "pad_candidates", shifted)
-    monkeypatch.setattr(plan, "EXTRA_SITES", 0)
+    monkeypatch.setattr(plan, "ROOM_STEPS", 0)
     message = fails(capsys, tmp_path, CASES / "stack2.json")
     assert re.search(r"stack2: pin [ABY] has no on-track access point at (N|FS|FN|S) x offset \d y offset \d",
                      message), message
