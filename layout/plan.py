@@ -715,6 +715,11 @@ def build_terminals(placement, front, grid):
         gate = placement.gates[index_column]
         length = placement.length(index_column)
         bands = {s: placement.band(index_column, s) for s in sides}
+        # A split column cuts its poly half way between its actives, the NMOS pad below, the PMOS pad above.
+        cut = None
+        column = placement.columns[index_column]
+        if len(sides) == 1 and column["n"] and column["p"]:
+            cut = (placement.band(index_column, "n")[1] + placement.band(index_column, "p")[0]) // 2
         options = []
         for r, y in enumerate(ROWS):
             if "n" in bands and y < bands["n"][1] + size.pad // 2 + size.poly_to_activ:
@@ -728,9 +733,13 @@ def build_terminals(placement, front, grid):
             if "n" in bands:
                 top = max(y + size.pad // 2, bands["n"][1] + size.endcap)
                 poly.append((gate - length // 2, bands["n"][1], gate + length - length // 2, top))
+                if cut is not None and top + size.poly_space // 2 > cut:
+                    continue
             if "p" in bands:
                 bottom = min(y - size.pad // 2, bands["p"][0] - size.endcap)
                 poly.append((gate - length // 2, bottom, gate + length - length // 2, bands["p"][0]))
+                if cut is not None and bottom - size.poly_space // 2 < cut:
+                    continue
             own = {(index_column, s) for s in sides}
             if any(too_close(p, rect, size.poly_space) for p in poly for owner, rect in fixed_poly
                    if owner not in own):
