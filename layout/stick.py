@@ -20,6 +20,10 @@ class StickError(Exception):
 
 
 def fail(message):
+    # Remove the view of an earlier run too, so that a failed run cannot pass it on as current.
+    target = globals().get("output")
+    if target and os.path.exists(target):
+        os.remove(target)
     sys.stderr.write(f"stick: {message}\n")
     sys.exit(1)
 

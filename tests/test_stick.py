@@ -153,3 +153,11 @@ def test_plan_without_a_field_fails(tmp_path, planned):
     source.write_text(json.dumps(result))
     run = run_stick(source, tmp_path / "out.gds")
     expect_failure(run, tmp_path / "out.gds", f"stick: {source}: the plan has no pins")
+
+
+def test_failure_removes_the_view_of_an_earlier_run(tmp_path):
+    target = tmp_path / "out.gds"
+    target.write_text("stale")
+    source = CASES / "two_inverters.json"
+    result = run_stick(source, target)
+    expect_failure(result, target, "not a plan JSON")

@@ -69,7 +69,7 @@ A device column is an object with exactly the keys `n` and `p`. Each is `null` o
 - Every net with more than one terminal is routed on a grid of the columns' gate and diffusion positions, filled to 0.255 um, by 0.17 um rows. The layers are Metal1 in both directions and Metal2 in the vertical direction only. No Metal2 runs horizontally.
 - Each grid point, grid edge, via and poly contact is a resource with its drawn rectangles. Two resources of different nets conflict when their rectangles on one layer sit closer than that layer's spacing.
 - The router is negotiated congestion. Each net is routed by a shortest-path search in a fixed net order, every round rips up and routes every net again, and the cost of a resource grows with its present sharing and with its history. The loop stops when no two nets conflict, or after 60 rounds with a message naming the nets still in conflict.
-- Each gate gets its own poly contact. The router picks its row among the rows that keep the pad Gat_d from every active and Gat_b from every other gate's poly. In a split-gate column the NMOS pad sits above the NMOS active and the PMOS pad below the PMOS active, and the poly is cut between them. Every gate stays one straight vertical stripe.
+- Each gate gets its own poly contact. The router picks its row among the rows that keep the pad Gat_d from every active and Gat_b from every other gate's poly. In a split-gate column the poly is cut half way between the two actives, with the NMOS pad below the cut and the PMOS pad above it. Every gate stays one straight vertical stripe.
 - Pieces of one net closer than the spacing are joined, since the deck counts the gap as a notch. Metal pieces below the minimum area grow in a free direction. Where neither can be done, the router makes the room around that place dearer and routes again.
 - The planner prints how many of the flow's Metal2 tracks the cell blocks, at the worst of the 7 x offsets.
 
