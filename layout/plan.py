@@ -68,6 +68,10 @@ def nm(value):
     return int(round(value * 1000))
 
 
+def microns(rects):
+    return [[um(v) for v in r] for r in rects]
+
+
 # CHECK INPUT
 def check(stick):
     name = stick.get("cell", "?") if isinstance(stick, dict) else "?"
@@ -919,17 +923,14 @@ class Router:
                         targets[option] = number
             found = self.search(net, tree, starts, targets, window)
             if found is None:
-                names = [grid.placement.name, net]
-                raise PlanError(f"{names[0]}: net {names[1]} cannot be routed to all its terminals")
+                raise PlanError(f"{grid.placement.name}: net {net} cannot be routed to all its terminals")
             path, edges, origin = found
-            if origin is not None and starts:
-                start_info = origin
-                if isinstance(start_info, int):
-                    pad = info["pads"][start_info]
-                    used.update(pad["resources"])
-                    tree.update(pad["nodes"])
-                elif isinstance(start_info, tuple):
-                    chosen[start_info[1]] = path[0]
+            if isinstance(origin, int):
+                pad = info["pads"][origin]
+                used.update(pad["resources"])
+                tree.update(pad["nodes"])
+            elif isinstance(origin, tuple):
+                chosen[origin[1]] = path[0]
             starts = {}
             end = path[-1]
             terminal = pending.pop(targets[end])
@@ -937,14 +938,9 @@ class Router:
                 chosen[terminal[1]] = end
             used.update(path)
             used.update(e for e in edges if e is not None)
-            tree.update(v for v in path)
-        if not info["fixed"] and not info["gates"] and pad is None:
-            return dict(used=used, gates=chosen, pad=None)
-        if pad is None and info["pads"]:
+            tree.update(path)
+        if pad is None and info["pads"] and (info["fixed"] or info["gates"]):
             raise PlanError(f"{grid.placement.name}: pin {net} has no terminal to join")
-        for option in list(tree):
-            if option in self.gate_owner and self.gate_owner[option] not in chosen:
-                tree.discard(option)
         return dict(used=used, gates=chosen, pad=pad)
 
     def search(self, net, tree, starts, targets, window):
@@ -1120,7 +1116,7 @@ def lay_out(placement, stick, rules, tracks, steps):
         if not nets[port]["pads"]:
             band = (EDGE_CLEARANCE, ROWS[0] - size.metal1_width // 2, placement.width - EDGE_CLEARANCE,
                     ROWS[-1] + size.metal1_width // 2)
-            count, where = pin_access.least_access([[um(v) for v in band]], [], um(placement.width), um(HEIGHT),
+            count, where = pin_access.least_access(microns([band]), [], um(placement.width), um(HEIGHT),
                                                    tracks, rules)
             if count:
                 raise RoutingError(f"{name}: pin {port} finds no place for its pad near its terminals")
@@ -1149,8 +1145,7 @@ def lay_out(placement, stick, rules, tracks, steps):
     for port in ports:
         others = [r for net, rects in metal2.items() if net != port for r in rects]
         try:
-            count, where = pin_access.least_access([[um(v) for v in r] for r in metal1[port]],
-                                                   [[um(v) for v in r] for r in others],
+            count, where = pin_access.least_access(microns(metal1[port]), microns(others),
                                                    um(placement.width), um(HEIGHT), tracks, rules)
         except pin_access.AccessError as error:
             raise PlanError(f"{name}: pin {port}: {error}") from None
@@ -1162,15 +1157,12 @@ def lay_out(placement, stick, rules, tracks, steps):
         pins[port] = dict(access=count, where=list(where), label=[um((label[0] + label[2]) // 2),
                                                                    um((label[1] + label[3]) // 2)])
     blocked, total = metal2_blockage(metal2, placement.width, tracks, size)
-    diffusions = [dict(side=d["side"], net=d["net"], contact=d["contact"],
-                       rects=[[um(v) for v in r] for r in d["rects"]]) for d in placement.diffusions]
+    diffusions = [dict(side=d["side"], net=d["net"], contact=d["contact"], rects=microns(d["rects"]))
+                  for d in placement.diffusions]
     groups = group_distances(stick["groups"], placement.diffusions)
     psd_add = [t["psd_add"] for t in taps]
     psd_cut = [t["psd_cut"] for t in taps]
     activ = front["activ"] + [a for t in taps for a in t["activ"]]
-
-    def rects(items):
-        return [[um(v) for v in r] for r in items]
 
     return {
         "cell": name,
@@ -1183,14 +1175,14 @@ def lay_out(placement, stick, rules, tracks, steps):
         "devices": {device: dict(record, x=um(front["pcells"][device][0]), bottom=um(front["pcells"][device][1]))
                     for device, record in stick["devices"].items()},
         "diffusions": diffusions,
-        "activ": rects(activ),
-        "poly": rects(poly),
-        "cont": rects(contacts + gate_contacts),
-        "psd_add": rects(psd_add),
-        "psd_cut": rects(psd_cut),
-        "metal1": {net: rects(items) for net, items in sorted(metal1.items())},
-        "metal2": {net: rects(items) for net, items in sorted(metal2.items())},
-        "via1": {net: rects(items) for net, items in sorted(via1.items())},
+        "activ": microns(activ),
+        "poly": microns(poly),
+        "cont": microns(contacts + gate_contacts),
+        "psd_add": microns(psd_add),
+        "psd_cut": microns(psd_cut),
+        "metal1": {net: microns(items) for net, items in sorted(metal1.items())},
+        "metal2": {net: microns(items) for net, items in sorted(metal2.items())},
+        "via1": {net: microns(items) for net, items in sorted(via1.items())},
         "pins": pins,
         "report": dict(rounds=rounds, room_steps=steps, metal2_tracks_blocked=blocked, metal2_tracks=total,
                        least_access={port: pins[port]["access"] for port in ports}, groups=groups),
@@ -1383,17 +1375,17 @@ def spacing_check(name, shapes, space, layer):
 
 
 def metal2_blockage(metal2, width, tracks, size):
-    m2_offset, m2_pitch = nm(tracks[0]), nm(tracks[1])
+    """Worst count of the flow's Metal2 tracks that our Metal2 blocks, over the placement offsets."""
+    m2_pitch = nm(tracks[1])
     step = math.gcd(SITE, m2_pitch)
     reach = size.metal2_width // 2 + size.metal2_space
     worst = 0
     total = 0
     shapes = [r for rects in metal2.values() for r in rects]
     for shift in range(0, m2_pitch, step):
-        tracks_here = list(range(shift, width, m2_pitch))
+        tracks_here = range(shift, width, m2_pitch)
         blocked = sum(1 for x in tracks_here if any(x + reach > r[0] and x - reach < r[2] for r in shapes))
-        if blocked > worst or (blocked == worst and len(tracks_here) > total):
-            worst = blocked
+        worst = max(worst, blocked)
         total = max(total, len(tracks_here))
     return worst, total
 

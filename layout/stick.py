@@ -161,10 +161,12 @@ def draw(plan, kit_gds):
 
     # ROW
     w = um(width)
+    rails = {}
     for bottom, top, left, right in template["Metal1"]:
         shape = pya.Box(left, bottom, w + right, top)
         net = "VSS" if top < um(HEIGHT) / 2 else "VDD"
         nets.setdefault(net, pya.Region()).insert(shape)
+        rails[net] = pya.Region(shape)
     for bottom, top, left, right in template["Activ"]:
         drawing.add("Activ", pya.Box(left, bottom, w + right, top))
     psd = pya.Region()
@@ -193,11 +195,9 @@ def draw(plan, kit_gds):
     for net, region in nets.items():
         region.merge()
         metal += region
-        if net in ports or net in ("VDD", "VSS"):
-            # every piece of a pin's net belongs to the pin
-            pieces = region if net in ports else pya.Region(
-                [b for b in (pya.Box(left, bottom, w + right, top) for bottom, top, left, right in template["Metal1"])
-                 if (b.top < um(HEIGHT) / 2) == (net == "VSS")])
+        if net in ports or net in rails:
+            # every piece of a signal pin's net belongs to the pin, and a supply pin is its rail
+            pieces = region if net in ports else rails[net]
             anchor = None
             if net in ports:
                 anchor = pya.Point(*(um(v) for v in plan["pins"][net]["label"]))
