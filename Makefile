@@ -8,13 +8,16 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# Cells with a netlist and benches but no layout yet, each with its row in signoff/pending
+UNDRAWN := esthold_dicelat_1
+
 HDL21_VENV := build/venv-hdl21
 HDL21_STAMP := $(HDL21_VENV)/installed
 VENV := build/venv
 VENV_STAMP := $(VENV)/installed
 
-CDL := $(CELLS:%=build/cdl/%.cdl)
-STICK := $(CELLS:%=build/stick/%.json)
+CDL := $(CELLS:%=build/cdl/%.cdl) $(UNDRAWN:%=build/cdl/%.cdl)
+STICK := $(CELLS:%=build/stick/%.json) $(UNDRAWN:%=build/stick/%.json)
 PLAN := $(CELLS:%=build/plan/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -22,7 +25,7 @@ ESTHOLD_SOURCES := $(wildcard esthold/*.py esthold/*/*.py)
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all venvs netlists plans sticks lefs planning views unit test clean
+.PHONY: all venvs netlists plans sticks lefs planning pairs views unit test clean
 
 # VENVS
 venvs: $(HDL21_STAMP) $(VENV_STAMP)
@@ -43,6 +46,17 @@ netlists: $(CDL) $(STICK)
 build/cdl/%.cdl build/stick/%.json: cells/%.py cells/blocks.py cells/netlist.py layout/plan.py $(HDL21_STAMP)
 	mkdir -p build/cdl build/stick
 	$(HDL21_VENV)/bin/python -m cells.netlist $* --out build
+
+# The DICE latch takes its groups from its committed pair table.
+build/cdl/esthold_dicelat_1.cdl build/stick/esthold_dicelat_1.json: doc/seu/esthold_dicelat_1_pairs.md esthold/seu/table.py
+
+# PAIR TABLE
+# Rebuilt from the schematic at both corners and compared with the committed table by [[rebuilt]].
+pairs: build/seu/esthold_dicelat_1_pairs.md
+
+build/seu/%_pairs.md: build/cdl/%.cdl $(ESTHOLD_SOURCES) signoff/esthold.limits.toml $(VENV_STAMP)
+	mkdir -p build/seu
+	$(VENV)/bin/python -m esthold.seu $* pairs --netlist $< --out $@
 
 # PLAN
 plans: $(PLAN)
@@ -71,18 +85,22 @@ all: venvs $(CDL) $(GDS) $(LEF)
 	@for cell in $(CELLS); do \
 	  echo "built $$cell: build/cdl/$$cell.cdl build/gds/$$cell.gds build/lef/$$cell.lef"; \
 	done
+	@for cell in $(UNDRAWN); do \
+	  echo "built $$cell: build/cdl/$$cell.cdl only, not drawn, see signoff/pending"; \
+	done
 
 # COMMITTED VIEWS
-views: $(CDL) $(LEF)
+views: $(CDL) $(LEF) pairs
 	cp $(CDL) cdl/
 	cp $(LEF) lef/
+	cp build/seu/esthold_dicelat_1_pairs.md doc/seu/
 
 # TESTS
 unit: venvs
 	$(VENV)/bin/python -m pytest -q -rxX tests
 
 # Run signoff even when the unit tests fail so that one run shows both, then fail.
-test: all
+test: all pairs
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	signoff run signoff/esthold.toml || status=1; \

@@ -206,14 +206,13 @@ class DiceParams:
 
 @h.generator
 def DiceCore(params: DiceParams) -> h.Module:
-    """DICE loop of x1 to x4, each node written through a transmission gate with clock nets of its own."""
+    """DICE loop of x1 to x4, each node written through a transmission gate with a clock net and a data net of its own."""
     store_n, store_p = nmos(params.store_wn, params.l), pmos(params.store_wp, params.l)
     access_n, access_p = nmos(params.access_wn, params.l), pmos(params.access_wp, params.l)
 
     @h.module
     class DiceCore:
-        d, db = h.Inputs(2)
-        gn1, gn2, gn3, gn4 = h.Inputs(4)
+        data1, data2, data3, data4, gate = h.Inputs(5)
         gp1, gp2, gp3, gp4 = h.Inputs(4)
         x1, x2, x3, x4 = h.Outputs(4)
         VDD, VSS = h.Inouts(2)
@@ -230,34 +229,16 @@ def DiceCore(params: DiceParams) -> h.Module:
         ps4 = store_p(d=x4, g=x3, s=VDD, b=VDD)
 
         # ACCESS
-        na1 = access_n(d=x1, g=gn1, s=d, b=VSS)
-        pa1 = access_p(d=x1, g=gp1, s=d, b=VDD)
-        na2 = access_n(d=x2, g=gn2, s=db, b=VSS)
-        pa2 = access_p(d=x2, g=gp2, s=db, b=VDD)
-        na3 = access_n(d=x3, g=gn3, s=d, b=VSS)
-        pa3 = access_p(d=x3, g=gp3, s=d, b=VDD)
-        na4 = access_n(d=x4, g=gn4, s=db, b=VSS)
-        pa4 = access_p(d=x4, g=gp4, s=db, b=VDD)
+        # The NMOS take the cell's gate input, which has no drain inside the cell to collect charge.
+        # Each node has a data net of its own, since a strike drives a net past the rail and opens the
+        # access devices whose source it is.
+        na1 = access_n(d=x1, g=gate, s=data1, b=VSS)
+        pa1 = access_p(d=x1, g=gp1, s=data1, b=VDD)
+        na2 = access_n(d=x2, g=gate, s=data2, b=VSS)
+        pa2 = access_p(d=x2, g=gp2, s=data2, b=VDD)
+        na3 = access_n(d=x3, g=gate, s=data3, b=VSS)
+        pa3 = access_p(d=x3, g=gp3, s=data3, b=VDD)
+        na4 = access_n(d=x4, g=gate, s=data4, b=VSS)
+        pa4 = access_p(d=x4, g=gp4, s=data4, b=VDD)
 
     return DiceCore
-
-
-# Each column holds the NMOS of x(i) and a PMOS of x(i+1), a pair that recovers when struck together.
-# The NMOS strip runs x1 to x4 and the PMOS strip x2, x3, x4, x1, so every grouped pair of drains is
-# five diffusions apart, with the break between d and db in the middle.
-#   NMOS  d | x1 | VSS | x2 | db   d | x3 | VSS | x4 | db
-#   PMOS  db | x2 | VDD | x3 | d   db | x4 | VDD | x1 | d
-DICE_COLUMNS = [
-    ("na1", "pa2"),  # gates gn1 and gp2
-    ("ns1", "ps2"),  # gates x2 and x1
-    ("ns2", "ps3"),  # gates x3 and x2
-    ("na2", "pa3"),  # gates gn2 and gp3
-    ("na3", "pa4"),  # gates gn3 and gp4
-    ("ns3", "ps4"),  # gates x4 and x3
-    ("ns4", "ps1"),  # gates x1 and x4
-    ("na4", "pa1"),  # gates gn4 and gp1
-]
-
-
-def dice_columns(prefix: str) -> list:
-    return [(f"M{prefix}_{nmos}", f"M{prefix}_{pmos}") for nmos, pmos in DICE_COLUMNS]

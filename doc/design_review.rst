@@ -39,7 +39,7 @@ First round
      - The DICE latch was judged while transparent, so even a plain latch passed.
      - serious
      - A latch is struck only while it holds and judged 100 ps before it opens.
-     - Unhardened latch case against the DICE latch, with the upset benches. Open.
+     - Unhardened latch case against the DICE latch. Done in issue 7 on the schematic: ``tests/cases/seu/latch_plain.cdl`` gives quiet errors above 0 and ``esthold_dicelat_1`` gives 0 at both corners (``doc/seu/benches.md``). The extracted latch waits for its layout, row ``plan:esthold_dicelat_1``.
    * - 6
      - The EH.PIN verdict depended on where the cell met the Metal2 track grid.
      - serious
@@ -89,12 +89,12 @@ Findings 11 to 15 are the five cases of issue 4 in order. The others come from r
      - Two neighbouring DICE nodes struck through drains of opposite type both lose their drive, and the other two nodes then settle in the wrong state. Only {x1, x3} and {x2, x4} were grouped.
      - serious
      - A group names the drain types it pairs, and the DICE groups come from a two-node strike table. Our loop fails only for the PMOS drain of x(i) with the NMOS drain of x(i+1), so the four neighbouring groups are directed.
-     - Pair table at both corners and EH.GS on a case with a directed pair 1.50 um apart, with the DICE latch, its pair table and EH.GS. Open, row ``review:12``.
+     - Pair table at both corners and EH.GS on a case with a directed pair 1.50 um apart. The pair table of ``esthold_dicelat_1`` finds the four directed neighbouring pairs at both corners and sets the groups (``doc/seu/esthold_dicelat_1_pairs.md``). The EH.GS case waits for the decks, row ``review:12``.
    * - 13
      - The quiet bench struck storage nets only and left D undefined, so a strike on a clock net that opens two nodes never showed. Both strike times could also fall in one clock phase.
      - serious
      - The bench strikes every net of the extracted cell except supplies and inputs. D is held opposite to the stored value and one strike time falls in each clock phase.
-     - A case latch whose half writes two nodes through one clock net gives quiet errors above 0, with the upset benches. Open, row ``review:13``.
+     - A case latch whose half writes two nodes through one clock net gives quiet errors above 0. Done in issue 7 on the schematic with ``tests/cases/seu/dice_half_clock.cdl``. For a latch both strike times fall in the hold phase, as the Upset benches section says.
    * - 14
      - The thesis's enable reopens the latch while the delayed A is still wrong after a recovered upset. Every glitch was a pending row, so the list could never empty.
      - serious
@@ -119,7 +119,7 @@ Findings 11 to 15 are the five cases of issue 4 in order. The others come from r
      - A 100 fC strike on the clock net of one DICE half overcomes the device that holds it and opens the access of x1 and x2 together. The latch then settles in the wrong state.
      - serious
      - No single net opens the access of two storage nodes. Each node has its own clock net or a series device gated from the other half's clock, and the clock nets enter the pair table.
-     - The DICE quiet bench strikes every clock net, and a case latch with one clock net per half gives quiet errors above 0, with the DICE latch and the upset benches. Open, row ``review:18``.
+     - The DICE quiet bench strikes every clock net, and a case latch with one clock net per half gives quiet errors above 0. Done in issue 7 on the schematic. Every miss of the case is on a half's clock net, and ``esthold_dicelat_1`` gives 0.
    * - 19
      - An enable that also compares the delayed A reopens the latch after a 50 ps transient on A, before the delayed transient arrives. The delayed transient then passes the open latch as a glitch of about 100 ps on Q.
      - serious
@@ -140,3 +140,43 @@ Findings 11 to 15 are the five cases of issue 4 in order. The others come from r
      - minor
      - Settling is measured after each clock edge and compared with the strike times placed after that edge.
      - The bench of the clean DMR cell runs at both corners without the settle error, with the DMR cell and its bench. Open, row ``review:22``.
+
+Third round
+-----------
+
+The change of issue 7 (the access NMOS of the DICE latch on GATE itself, and a pair table over storage nodes and clock nets together) was read by one fresh reviewer with ngspice probes of its own. Both serious findings predate the change and hold for the latch with eight clock inverters too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test and state
+   * - 23
+     - A strike on the NMOS drain of a data net that holds 0 drives it to about -0.6 V, and both access NMOS that it feeds conduct from the source side. One 200 fC strike on the shared ``data`` net upset the latch at both corners. The quiet bench struck a net only away from its value and the pair table left the data nets out.
+     - serious
+     - Each storage node has a data net of its own, in a chain of four inverters along the cell. The quiet bench strikes both drain types on every net, and the pair table takes the data nets as well.
+     - The quiet bench on the schematic gives 0 at both corners with both drain types, and the pair table of 66 pairs finds no upset of a node with its own data net. Done in issue 7 on the schematic.
+   * - 24
+     - With one ``data_b`` inverter for x2 and x4, a falling D stalls ``data_b`` at 0.65 V while GATE is high, so the latch was not transparent.
+     - serious
+     - Own data nets halve each inverter's load.
+     - ``tests/test_dicelat.py`` toggles D both ways with 50 ps and 500 ps edges at both corners, and the case ``tests/cases/seu/dice_shared_data.cdl`` fails it. The 30 mismatch samples at tt wait for the characteriser, row ``review:24``.
+   * - 25
+     - A 100 fC strike on the kit cell that drives GATE upsets the latch in 3 of 4 cases, and no bench strikes it.
+     - minor
+     - The datasheet states that a transient on GATE in the hold phase writes D, and a bench strikes a kit driver of GATE as the input benches of the C-elements do.
+     - A GATE input-strike figure beside ``dicelat_quiet_errors`` at both corners. Open, row ``review:25``.
+   * - 26
+     - The budget rows count 14 pairs for the pair table and 14 nets for the quiet bench.
+     - minor
+     - The overrun is stated and no strike is dropped.
+     - Each bench prints its device-ns and ``tests/test_seu.py`` holds them to the plan's rows, as strict xfails while they are over. Open, rows ``seu:pairs_budget`` and ``seu:quiet_budget``.
+   * - 27
+     - GATE loads the clock with about 6.7 fF against 3.2 fF for ``sg13g2_dlhq_1`` by the same measure.
+     - minor
+     - The clock inverters stay at the least width we use, and the datasheet gives the GATE capacitance beside the kit cell's.
+     - The characteriser's GATE capacitance at both corners against the kit Liberty. Open, row ``review:27``.

@@ -772,6 +772,50 @@ def blocked_by(index, shapes, widest):
     return owners
 
 
+# CAPACITY
+def crowded_gate_lines(placement, nets, grid):
+    """Gate lines that need more Metal1 rows than the band between the contact rows holds.
+
+    Only Metal1 runs horizontally, so every net with terminals on both sides of a gate line and every
+    poly contact on it takes a row of its own there. Where all four diffusions beside the gate carry a
+    contact, no Metal1 can pass the line below or beside their caps."""
+    size = placement.size
+    half = size.metal1_width // 2
+    pitch = size.metal1_width + size.metal1_space
+    rows_of = {"n": NMOS_BOTTOM + size.contact_reach, "p": PMOS_TOP - size.contact_reach}
+    contacted = {(d["side"], d["x"]) for d in placement.diffusions if d["contact"]}
+    spans = {}
+    for net, info in nets.items():
+        if net in RAILS.values():
+            continue
+        xs = [grid.position[v][0] for v in info["fixed"]] + \
+             [placement.gates[gate["key"][0]] for gate in info["gates"]]
+        spans[net] = (min(xs), max(xs))
+    crowded = []
+    for index, column in enumerate(placement.columns):
+        if placement.is_tap(index) or not (column["n"] and column["p"]):
+            continue
+        gate = placement.gates[index]
+        reach = size.gate_to_contact(placement.length(index))
+        if not all((side, gate + step * reach) in contacted for side in SIDES for step in (-1, 1)):
+            continue
+        beside = reach - size.half_contact - size.metal1_endcap
+        rise = 0
+        if beside < size.metal1_space:
+            rise = math.isqrt(size.metal1_space ** 2 - beside ** 2 - 1) + 1
+        low = rows_of["n"] + size.half_contact + rise + half
+        high = rows_of["p"] - size.half_contact - rise - half
+        room = (high - low) // pitch + 1 if high >= low else 0
+        below = rows_of["n"] - size.half_contact - rise - half - (RAIL_HALF + size.metal1_space + half)
+        above = (HEIGHT - RAIL_HALF - size.metal1_space - half) - (rows_of["p"] + size.half_contact + rise + half)
+        room += sum(gap // pitch + 1 for gap in (below, above) if gap >= 0)
+        need = {net for net, (left, right) in spans.items() if left < gate < right}
+        need |= {placement.devices[column[side]["device"]]["g"] for side in SIDES} - set(RAILS.values())
+        if len(need) > room:
+            crowded.append((index, gate, sorted(need), room))
+    return crowded
+
+
 # PINS
 def pad_candidates(grid, tracks):
     """Pads on the track lattice, each holding an on-track via at every placement class."""
@@ -1094,6 +1138,12 @@ def lay_out(placement, stick, rules, tracks, steps):
     for port in ports:
         if port not in nets:
             raise PlanError(f"{name}: port {port} reaches no device")
+    crowded = crowded_gate_lines(placement, nets, grid)
+    if crowded:
+        column, x, need, room = max(crowded, key=lambda item: (len(item[2]) - item[3], -item[0]))
+        raise RoutingError(f"{name}: the gate line of column {column} at {um(x)} um needs {len(need)} "
+                           f"Metal1 rows, for {', '.join(need)}, and the band between the contact rows "
+                           f"holds {room}")
     candidates = pad_candidates(grid, tracks)
     for candidate in candidates:
         grid.owner_fixed[candidate["pad"]] = blocked_by(index, grid.shapes[candidate["pad"]],

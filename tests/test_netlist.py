@@ -334,11 +334,10 @@ def test_dice_groups_and_strips(tmp_path):
         "x12": ["pn"], "x23": ["pn"], "x34": ["pn"], "x41": ["pn"],
     }
     assert groups["x41"]["members"] == [["x4"], ["x1"]]
-    assert strip(stick, "n") == ["d", "x1", "VSS", "x2", "db", "|", "d", "x3", "VSS", "x4", "db"]
-    assert strip(stick, "p") == ["db", "x2", "VDD", "x3", "d", "|", "db", "x4", "VDD", "x1", "d"]
-    for prefix in ("gn", "gp"):
-        gates = [device["g"] for device in stick["devices"].values() if device["g"].startswith(prefix)]
-        assert sorted(gates) == [f"{prefix}{i}" for i in range(1, 5)], "one clock net per node's access"
+    assert strip(stick, "n") == ["data1", "x1", "VSS", "x2", "data2", "|", "data3", "x3", "VSS", "x4", "data4"]
+    assert strip(stick, "p") == ["data2", "x2", "VDD", "x3", "data3", "|", "data4", "x4", "VDD", "x1", "data1"]
+    gates = [device["g"] for device in stick["devices"].values() if device["g"].startswith("gp")]
+    assert sorted(gates) == [f"gp{i}" for i in range(1, 5)], "one clock net per node's access"
 
 
 def test_two_copies_declare_their_devices(tmp_path):

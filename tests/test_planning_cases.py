@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "plan"
 HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
 NAMES = ("case_flop", "case_dice", "case_two_copies")
+LATCH = "esthold_dicelat_1"
 FLOP_SITES = 30
 GROUP_SPACING = 2.00
 
@@ -24,11 +25,14 @@ def planned(tmp_path_factory):
     made = subprocess.run([str(HDL21_PYTHON), "-m", "cells.netlist", *NAMES, "--cells", str(CASES),
                            "--out", str(folder)], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert made.returncode == 0, made.stderr
-    # The three plans run side by side, one process each.
+    made = subprocess.run([str(HDL21_PYTHON), "-m", "cells.netlist", LATCH, "--out", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert made.returncode == 0, made.stderr
+    # The four plans run side by side, one process each.
     runs = {name: subprocess.Popen([sys.executable, "-m", "layout.plan", str(folder / "stick" / f"{name}.json"),
                                     "--out", str(folder / "plan" / f"{name}.json")],
                                    cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-            for name in NAMES}
+            for name in (*NAMES, LATCH)}
     results = {}
     for name, run in runs.items():
         out, err = run.communicate(timeout=1200)
@@ -85,3 +89,29 @@ def test_two_copies_route_between_taps(planned, capsys):
     report(capsys, (result["out"] + result["err"]).splitlines())
     assert result["code"] == 0, result["err"]
     assert width(result) is not None
+
+
+# THE DICE LATCH
+@pytest.fixture(scope="module")
+def latch(planned):
+    result = planned[LATCH]
+    stick = json.loads((result["folder"] / "stick" / f"{LATCH}.json").read_text())
+    return dict(result, stick=stick, plan=result["folder"] / "plan" / f"{LATCH}.json")
+
+
+def test_dicelat_placement_keeps_every_group_apart(latch, capsys):
+    distances = plan.placement_distances(latch["stick"])
+    least = min(distances.items(), key=lambda item: item[1]["distance"])
+    report(capsys, [f"esthold_dicelat_1 placement: {len(distances)} groups, least {least[1]['distance']:.2f} um "
+                    f"for {least[0]} against {GROUP_SPACING:.2f} um"])
+    assert len(distances) == len(latch["stick"]["groups"]) > 0
+    assert all(value["distance"] >= GROUP_SPACING for value in distances.values())
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:esthold_dicelat_1: the router leaves GATE, the data chain "
+                                       "and the storage nodes sharing room at every width it tries")
+def test_dicelat_routes_with_every_group_apart(latch, capsys):
+    report(capsys, (latch["out"] + latch["err"]).splitlines())
+    assert latch["code"] == 0, latch["err"]
+    routed = json.loads(latch["plan"].read_text())
+    assert all(value["distance"] >= GROUP_SPACING for value in routed["report"]["groups"].values())

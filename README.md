@@ -11,9 +11,10 @@ On a fresh machine, from the root of the checkout:
     make
     make test
 
-- `make` sets up both venvs, builds the netlist, plan, layout and LEF of every cell in `cells/cells.txt` and prints one line per cell with the CDL, GDS and LEF it built. The plan step prints each cell's width, the Metal2 tracks it blocks and the least access count of each pin.
-- `make test` builds the same, runs the unit tests and then `signoff run signoff/esthold.toml`, whole.
-- `make views` copies the built CDL and LEF into `cdl/` and `lef/`, the committed views. Sign-off compares them with a fresh build.
+- `make` sets up both venvs, builds the netlist, plan, layout and LEF of every cell in `cells/cells.txt` and prints one line per cell with the CDL, GDS and LEF it built. The plan step prints each cell's width, the Metal2 tracks it blocks and the least access count of each pin. A cell named in the Makefile's `UNDRAWN` gets its netlist only.
+- `make pairs` writes the two-node strike table of the DICE latch into `build/seu/`, from the schematic at both corners, as `doc/seu/benches.md` describes.
+- `make test` builds the same and the pair table, runs the unit tests and then `signoff run signoff/esthold.toml`, whole.
+- `make views` copies the built CDL, LEF and pair table into `cdl/`, `lef/` and `doc/seu/`, the committed views. Sign-off compares them with a fresh build.
 - `make clean` removes `build/`.
 
 `.ci/run` installs the Debian packages it needs, checks that the tools below are on the machine and then calls `make test`. It prints the minutes each stage took and the open list.
@@ -38,6 +39,7 @@ No release is cut while `signoff/pending` holds a row.
 |---|---|---|
 | `esthold_celem2_1` | dual-input inverting C-element with weak keeper, sized in `doc/sizing/celem2_keeper.md`, 4.80 um wide | CDL, GDS, LEF with antenna areas |
 | `esthold_maj3_1` | three-input majority voter, Y = AB + BC + CA, 4.80 um wide | CDL, GDS, LEF with antenna areas |
+| `esthold_dicelat_1` | DICE latch, transparent while GATE is high, pins as `sg13g2_dlhq_1`, 34 transistors | CDL, pair table, quiet bench on the schematic. Not drawn, since the planner does not route it yet |
 
 The other cells, their Liberty, Verilog and datasheets, the decks, the upset benches and the routed block are rows in `signoff/pending`.
 
@@ -54,7 +56,7 @@ These are on the machine and not part of the project.
 | Tool | Used for |
 |---|---|
 | KLayout with the kit's `SG13_dev` PCells | stick step, LEF abstract, decks |
-| ngspice | simulation, through `signoff` |
+| ngspice | simulation, through `signoff` and in our upset benches (`esthold/seu/`) |
 | Magic | extraction, through `signoff` |
 | Netgen | LVS, through `signoff` |
 | Python 3.11 | the Hdl21 venv |
@@ -66,7 +68,7 @@ These are on the machine and not part of the project.
 |---|---|
 | `cells/` | Hdl21 netlists, shared sub-blocks, the netlist step and the cell list `cells.txt` |
 | `layout/` | the planner and router (`plan.py`) and the stick step (KLayout Python), described in `doc/stick.md` |
-| `esthold/` | Python package with the `esthold` command, the kit's layer table, rule values by name, the flow's tracks and the pin access count |
+| `esthold/` | Python package with the `esthold` command, the kit's layer table, rule values by name, the flow's tracks, the pin access count and the upset benches (`esthold/seu/`) |
 | `cdl/`, `lef/` | committed views, generated |
 | `signoff/` | `esthold.toml`, `esthold.limits.toml` (locked) and `pending` |
 | `doc/` | engineering notes and `design_review.rst` |

@@ -72,6 +72,7 @@ A device column is an object with exactly the keys `n` and `p`. Each is `null` o
 - Each gate gets its own poly contact. The router picks its row among the rows that keep the pad Gat_d from every active and Gat_b from every other gate's poly. In a split-gate column the poly is cut half way between the two actives, with the NMOS pad below the cut and the PMOS pad above it. Every gate stays one straight vertical stripe.
 - Pieces of one net closer than the spacing are joined, since the deck counts the gap as a notch. Metal pieces below the minimum area grow in a free direction. Where neither can be done, the router makes the room around that place dearer and routes again.
 - The planner prints how many of the flow's Metal2 tracks the cell blocks, at the worst of the 7 x offsets.
+- A gate line whose four neighbouring diffusions carry contacts holds 6 Metal1 rows between the contact rows. Each net with terminals on both sides of the line takes one of them, and so does each poly contact on the line. The planner stops a placement that needs more before it routes, naming the line and the nets.
 
 ## Pins
 
@@ -95,4 +96,11 @@ Both keep the 4.80 um of the drawing before issue 6. The voter's columns run B, 
 ## Limits
 
 - The planning cases of `tests/test_planning_cases.py` do not route yet. The flip-flop with reset fails at every width up to 11.04 um, the DICE core up to 8.64 um, and the two copies up to 20.64 um. In the flip-flop each clock net drives the NMOS of two split columns and the PMOS of two others, so the two clock lines must cross, and the router leaves them sharing room. The placement of the DICE core keeps every group apart, with 2.17 um for x1-x3 and x2-x4 and 2.85 um for each directed neighbouring pair. These are listed misses in `signoff/pending`.
+- The DICE latch `esthold_dicelat_1` does not route at any width up to 16.8 um, so it is not drawn. Its columns run node by node, each node a clock inverter, a data inverter, the access pair and a loop column that pairs the node's NMOS with the next node's PMOS. The data inverters form a chain in that order. Before routing, the placement keeps all 45 groups of the pair table at 2.42 um or more, and no gate line needs more than 5 Metal1 rows. The router still leaves GATE, the data chain and the storage nodes sharing room after 60 rounds. GATE reaches every node, and one storage net runs the whole length to close the ring.
+- Runs of issue 7 that did not route either, none of them committed:
+  - more than 25 other column orders of the latch, some of them found by annealing against the cut width and the group distances
+  - the router with horizontal Metal2 added, at equal and higher cost than Metal1
+  - contacted pitches widened by 0.12 and 0.24 um
+  - other negotiation schedules of up to 150 rounds
+- In a run of issue 7, a test cell with k inverters on either side of a middle one routed when 5 rows crossed the middle gate line and failed at every width up to 14.4 um when 6 did. The router therefore fills at most 5 of the 6 rows. The test cell is built in `tests/test_plan_capacity.py`, whose tests check only the row count before routing.
 - A plan that fails tries seven widths of up to 60 rounds each, so it takes about a minute before it stops.

@@ -1,0 +1,66 @@
+# Upset benches
+
+We show upset tolerance by injecting charge into the nets of a cell while it holds, in ngspice, with the kit's models. The benches live in `esthold/seu/` and run as `python3 -m esthold.seu CELL BENCH`.
+
+## Injection
+
+Each strike is a B-source between the struck net and a rail, with the double exponential of section 3.2 of the latch paper.
+
+    I(t) = Q / (ta - tb) * (exp(-t/ta) - exp(-t/tb)),   ta = 164 ps, tb = 50 ps
+
+- A strike on an NMOS drain (`n`) discharges its net to VSS, and one on a PMOS drain (`p`) charges it from VDD.
+- The quiet bench strikes every net with both drain types. A strike toward the value a net holds drives it past the rail, and a data net driven below VSS opens the access devices whose source it is (design review finding 23).
+- `tests/test_seu.py` integrates one 100 fC pulse from an ngspice run and matches Q within 1%, and checks the sense of both drain types.
+
+## Latch timing
+
+The bench clock runs at 200 MHz with 50 ps edges. Times are on the axis of the fault-free run.
+
+| Event | Time |
+|---|---|
+| GATE rises, the latch takes D | 0.5 ns |
+| GATE falls, the latch holds | 3.0 ns |
+| D turns opposite to the stored value | 3.2 ns |
+| quiet strikes | 3.5 ns and 4.5 ns |
+| pair strikes | 3.5 ns |
+| Q judged, 100 ps before GATE rises again | 5.4 ns |
+
+A struck run starts from `.ic` of every node 0.1 ns before its strike, taken from the fault-free run, and ends 1.5 ns after the strike or at the judging point, whichever is first. One deck holds up to 30 struck instances and one fault-free instance per stored value, all struck at the same instant. Decks run side by side, one ngspice thread each, with a 10 ps step limit.
+
+The bench stops with an error when the fault-free cell has not settled by a strike time. A net settles when it comes within 10% of the supply of a rail, or, for a net that drives no gate, of its level at the strike.
+
+## Benches
+
+| Bench | Netlist | Strikes | Figures |
+|---|---|---|---|
+| `quiet` | the netlist of `signoff extract`, or the schematic until the cell is drawn, or `--netlist` | every net except the supplies and the inputs, both drain types, both stored values, 10, 30 and 100 fC, both strike times | `quiet_errors`, `device_ns`, one `miss:` line per wrong output |
+| `pairs` | the schematic CDL at both corners of the limits file | every pair drawn from the storage nodes, the clock nets and the data nets, both stored values, the four drain-type combinations, 100 fC | the table in `doc/seu/CELL_pairs.md`, `device_ns` |
+
+Inside `signoff run` the quiet bench is the `[[bench]]` `seu_dicelat` and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner from `signoff`. The latch is not drawn yet, so `signoff` runs it on the schematic and reports the item `dicelat_quiet_errors/schematic`. Outside `signoff`, the corner comes by name from `signoff/esthold.limits.toml`.
+
+## Results of esthold_dicelat_1
+
+The pair table sets the cell's groups. Its generator writes it, and `make test` writes it again into `build/seu/` for `[[rebuilt]]` to compare. Of 66 pairs, 45 upset the latch at some stored value and corner. No storage node upsets together with its own clock net or its own data net, so the nets of one node may sit together.
+
+The cell module reads its groups from the committed table. When the circuit changes its nets, we write the table once from a CDL built with an empty group list, then build the cell again.
+
+Figures of runs made on 2026-12-22 with `python3 -m esthold.seu esthold_dicelat_1 quiet --netlist build/cdl/esthold_dicelat_1.cdl` (the schematic, both corners):
+
+| Run | typ_1p20V_25C | slow_1p08V_125C | device-ns |
+|---|---|---|---|
+| quiet bench, schematic | 0 | 0 | 30,437 |
+| pair table, schematic | 40 pairs upset | 45 pairs upset | 77,438 |
+
+The plan's budget is 17,000 device-ns for the quiet bench and 7,000 for the pair table. Both are over. The quiet bench strikes 15 nets with both drain types where the plan counted 14 nets and one, and the pair table 66 pairs where it counted 14. Each overrun is a row of `signoff/pending` and a strict xfail in `tests/test_seu.py`.
+
+## Cases
+
+The tests require quiet errors above 0 at tt. The figures come from runs of 2026-12-22 with `--like esthold_dicelat_1 --netlist` on each case, both drain types.
+
+| Case | Circuit | Quiet errors, tt and both corners |
+|---|---|---|
+| `tests/cases/seu/latch_plain.cdl` | an unhardened latch in the kit's style, one storage node | 30 and 62 |
+| `tests/cases/seu/dice_half_clock.cdl` | a DICE latch whose two halves each have one clock pair | 12 and 28, every miss on a half's clock net at stored value 0 |
+| `tests/cases/seu/latch_slow_data.cdl` | the plain latch with 200 fF on its inverted data net | the bench stops on the settle check |
+
+A cross-check in `tests/test_seu.py` builds a deck of one instance by hand, strikes the plain latch's storage node at 100 fC with stored value 1, and matches the bench's verdict. The same hand deck with the sense reversed holds, so a swapped sense or a wrong stored value in the bench fails that test.
