@@ -13,7 +13,8 @@ CLOCK = InvParams(wn=0.30, wp=0.30, ln=L, lp=L)  # GATE -> gp
 OUT = InvParams(wn=0.74, wp=1.12, ln=L, lp=L)  # x1 -> Q, as sg13g2_dlhq_1
 
 
-# DICE latch after Calin, Nicolaidis and Velazco, transparent while GATE is high.
+# DICE latch, reference [11] of "A Low Power-Consumption Triple-Node-Upset-Tolerant Latch Design",
+# transparent while GATE is high.
 # Each storage node's access has a clock net and a data net of its own, so that no single inner net
 # opens two of them.
 @h.module
