@@ -108,3 +108,19 @@ def test_checks_fall_between_edges():
     for _, time, _ in CHECKS:
         assert all(not edge <= time <= edge + width for edge, width in edges), time
     assert max(time for _, time, _ in CHECKS) < STOP
+
+
+def test_cdl_is_flat_with_units_and_no_multiplier():
+    lines = CELL.read_text().splitlines()
+    assert lines[1] == ".SUBCKT esthold_dicelat_1 Q D GATE VDD VSS"
+    assert lines[2] == "*.PININFO D:I GATE:I Q:O VDD:B VSS:B"
+    devices = [line for line in lines if line.startswith("M")]
+    assert len(devices) == 34
+    form = re.compile(r"^M\w+ \w+ \w+ \w+ (VSS sg13_lv_nmos|VDD sg13_lv_pmos) w=[0-9.]+u l=0\.13u ng=1$")
+    assert all(form.match(line) for line in devices), [line for line in devices if not form.match(line)]
+
+
+def test_no_two_nets_differ_only_in_case():
+    # ngspice folds the case of node names, so such a pair would be one node in every bench.
+    nets = {word for line in CELL.read_text().splitlines() if line.startswith("M") for word in line.split()[1:5]}
+    assert len({net.lower() for net in nets}) == len(nets)
