@@ -773,6 +773,12 @@ def blocked_by(index, shapes, widest):
 
 
 # CAPACITY
+def terminal_span(info, grid):
+    """Least and greatest x of a net's diffusion contacts and gates."""
+    xs = [grid.position[v][0] for v in info["fixed"]] + [grid.position[g["options"][0]][0] for g in info["gates"]]
+    return min(xs), max(xs)
+
+
 def crowded_gate_lines(placement, nets, grid):
     """Gate lines that need more Metal1 rows than the band between the contact rows holds.
 
@@ -784,13 +790,7 @@ def crowded_gate_lines(placement, nets, grid):
     pitch = size.metal1_width + size.metal1_space
     rows_of = {"n": NMOS_BOTTOM + size.contact_reach, "p": PMOS_TOP - size.contact_reach}
     contacted = {(d["side"], d["x"]) for d in placement.diffusions if d["contact"]}
-    spans = {}
-    for net, info in nets.items():
-        if net in RAILS.values():
-            continue
-        xs = [grid.position[v][0] for v in info["fixed"]] + \
-             [placement.gates[gate["key"][0]] for gate in info["gates"]]
-        spans[net] = (min(xs), max(xs))
+    spans = {net: terminal_span(info, grid) for net, info in nets.items() if net not in RAILS.values()}
     crowded = []
     for index, column in enumerate(placement.columns):
         if placement.is_tap(index) or not (column["n"] and column["p"]):
@@ -1152,9 +1152,8 @@ def lay_out(placement, stick, rules, tracks, steps):
     for net, info in nets.items():
         if net in RAILS.values():
             continue
-        xs = [grid.position[v][0] for v in info["fixed"]] + \
-             [grid.position[g["options"][0]][0] for g in info["gates"]]
-        info["window"] = (min(xs) - SEARCH_MARGIN, max(xs) + SEARCH_MARGIN)
+        left, right = terminal_span(info, grid)
+        info["window"] = (left - SEARCH_MARGIN, right + SEARCH_MARGIN)
         info["pads"] = []
         terminal_count = len(info["fixed"]) + len(info["gates"]) + (1 if net in ports else 0)
         if terminal_count > 1:

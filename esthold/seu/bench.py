@@ -283,7 +283,7 @@ def strike_source(name, node, drain, charge_fc, start_ns, vdd_node="vdd", vss_no
 @dataclass(frozen=True)
 class Strike:
     net: str
-    drain: str  # n, p, or "" to take it from the net's fault-free value
+    drain: str  # n or p
     charge_fc: float
 
 
@@ -401,8 +401,7 @@ class Writer:
             lines.append(f"X{instance.label} {' '.join(nodes)} {self.netlist.name}")
             lines.append(f"Cq_{instance.label} q_{instance.label} 0 {LOAD}")
             for index, strike in enumerate(instance.strikes):
-                drain = strike.drain or ("n" if state.levels[instance.value][strike.net] else "p")
-                lines.append(strike_source(f"{instance.label}_{index}", self.node(instance, strike.net), drain,
+                lines.append(strike_source(f"{instance.label}_{index}", self.node(instance, strike.net), strike.drain,
                                            strike.charge_fc, deck.strike - deck.start))
             if state is not None:
                 for node in self.state_nodes(instance):
@@ -526,7 +525,6 @@ class State:
     """The fault-free cell before a strike, for each stored value."""
 
     volts: dict  # node as node_key names it: volts at the start of the struck run
-    levels: dict  # net: whether it is at 1 at the strike
 
 
 @dataclass
@@ -568,20 +566,13 @@ class Bench:
                              f"(GATE falls at {GATE_FALL:g} ns, D changes at {D_CHANGE:g} ns)")
         states = {}
         for strike in strikes:
-            state = State({0: {}, 1: {}}, {0: {}, 1: {}})
+            state = State({0: {}, 1: {}})
             for instance in deck.instances:
                 for node in self.writer.state_nodes(instance):
                     key = node_key(node)
                     state.volts[instance.value][key] = volts_at(times, values[node.lower()], strike - LEAD)
-                    level = volts_at(times, values[node.lower()], strike) > vdd / 2
-                    state.levels[instance.value][self.net_name(key)] = level
             states[strike] = state
         return states
-
-    def net_name(self, key):
-        if key == "q":
-            return self.spec.output
-        return next(node for node in self.netlist.nodes if node.lower() == key)
 
     def last_settled(self, deck, times, values, last_strike):
         """(time, node, stored value) of the net that settles last after GATE falls.
