@@ -8,16 +8,13 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-# Cells with a netlist and benches but no layout yet, each with its row in signoff/pending
-UNDRAWN := esthold_dicelat_1
-
 HDL21_VENV := build/venv-hdl21
 HDL21_STAMP := $(HDL21_VENV)/installed
 VENV := build/venv
 VENV_STAMP := $(VENV)/installed
 
-CDL := $(CELLS:%=build/cdl/%.cdl) $(UNDRAWN:%=build/cdl/%.cdl)
-STICK := $(CELLS:%=build/stick/%.json) $(UNDRAWN:%=build/stick/%.json)
+CDL := $(CELLS:%=build/cdl/%.cdl)
+STICK := $(CELLS:%=build/stick/%.json)
 PLAN := $(CELLS:%=build/plan/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -84,9 +81,6 @@ build/lef/%.lef: build/gds/%.gds build/stick/%.json build/plan/%.json $(ESTHOLD_
 all: venvs $(CDL) $(GDS) $(LEF)
 	@for cell in $(CELLS); do \
 	  echo "built $$cell: build/cdl/$$cell.cdl build/gds/$$cell.gds build/lef/$$cell.lef"; \
-	done
-	@for cell in $(UNDRAWN); do \
-	  echo "built $$cell: build/cdl/$$cell.cdl only, not drawn, see signoff/pending"; \
 	done
 
 # COMMITTED VIEWS

@@ -199,21 +199,19 @@ def flop_columns(prefix: str) -> list:
 class DiceParams:
     store_wn = h.Param(dtype=float, desc="NMOS width of the storage loop in um")
     store_wp = h.Param(dtype=float, desc="PMOS width of the storage loop in um")
-    access_wn = h.Param(dtype=float, desc="NMOS width of the access transmission gates in um")
-    access_wp = h.Param(dtype=float, desc="PMOS width of the access transmission gates in um")
+    access_wn = h.Param(dtype=float, desc="width of the access NMOS in um")
     l = h.Param(dtype=float, desc="length of every device in um")
 
 
 @h.generator
 def DiceCore(params: DiceParams) -> h.Module:
-    """DICE loop of x1 to x4, each node written through a transmission gate with a clock net and a data net of its own."""
+    """DICE loop of x1 to x4, each node written through an access NMOS from a data net of its own."""
     store_n, store_p = nmos(params.store_wn, params.l), pmos(params.store_wp, params.l)
-    access_n, access_p = nmos(params.access_wn, params.l), pmos(params.access_wp, params.l)
+    access_n = nmos(params.access_wn, params.l)
 
     @h.module
     class DiceCore:
         data1, data2, data3, data4, gate = h.Inputs(5)
-        gp1, gp2, gp3, gp4 = h.Inputs(4)
         x1, x2, x3, x4 = h.Outputs(4)
         VDD, VSS = h.Inouts(2)
 
@@ -229,16 +227,14 @@ def DiceCore(params: DiceParams) -> h.Module:
         ps4 = store_p(d=x4, g=x3, s=VDD, b=VDD)
 
         # ACCESS
-        # The NMOS take the cell's gate input, which has no drain inside the cell to collect charge.
+        # Each access NMOS takes the cell's gate input, which has no drain inside the cell to collect
+        # charge, so no inner net opens an access. The two nodes written low pull their neighbours up
+        # through the loop PMOS, so the NMOS alone write both values.
         # Each node has a data net of its own, since a strike drives a net past the rail and opens the
-        # access devices whose source it is.
+        # access device whose source it is.
         na1 = access_n(d=x1, g=gate, s=data1, b=VSS)
-        pa1 = access_p(d=x1, g=gp1, s=data1, b=VDD)
         na2 = access_n(d=x2, g=gate, s=data2, b=VSS)
-        pa2 = access_p(d=x2, g=gp2, s=data2, b=VDD)
         na3 = access_n(d=x3, g=gate, s=data3, b=VSS)
-        pa3 = access_p(d=x3, g=gp3, s=data3, b=VDD)
         na4 = access_n(d=x4, g=gate, s=data4, b=VSS)
-        pa4 = access_p(d=x4, g=gp4, s=data4, b=VDD)
 
     return DiceCore

@@ -7,16 +7,22 @@ from esthold.seu.table import read_groups
 
 # Sizes in microns
 L = 0.13
-CORE = DiceParams(store_wn=0.30, store_wp=0.30, access_wn=0.30, access_wp=0.30, l=L)
-DATA = InvParams(wn=0.42, wp=0.64, ln=L, lp=L)  # D -> data_b1 -> data2 -> data_b3 -> data4
-CLOCK = InvParams(wn=0.30, wp=0.30, ln=L, lp=L)  # GATE -> gp
-OUT = InvParams(wn=0.74, wp=1.12, ln=L, lp=L)  # x1 -> Q, as sg13g2_dlhq_1
+STORE_WN = 0.30
+STORE_WP = 0.30
+ACCESS_WN = 0.30
+DATA_WN = 0.42  # D -> data_b1 -> data2 -> data_b3 -> data4
+DATA_WP = 0.64
+OUT_WN = 0.74  # x1 -> Q, as sg13g2_dlhq_1
+OUT_WP = 1.12
+CORE = DiceParams(store_wn=STORE_WN, store_wp=STORE_WP, access_wn=ACCESS_WN, l=L)
+DATA = InvParams(wn=DATA_WN, wp=DATA_WP, ln=L, lp=L)
+OUT = InvParams(wn=OUT_WN, wp=OUT_WP, ln=L, lp=L)
 
 
 # DICE latch, reference [11] of "A Low Power-Consumption Triple-Node-Upset-Tolerant Latch Design",
 # transparent while GATE is high.
-# Each storage node's access has a clock net and a data net of its own, so that no single inner net
-# opens two of them.
+# Each storage node's access is one NMOS on GATE, an input, with a data net of its own, so that no
+# inner net opens an access and no data net feeds two of them.
 @h.module
 class esthold_dicelat_1:
     Q = h.Output()
@@ -24,7 +30,6 @@ class esthold_dicelat_1:
     VDD, VSS = h.Inouts(2)
     data_b1, data_b3 = h.Signals(2, desc="D inverted, one net per node")
     data2, data4 = h.Signals(2, desc="D buffered, one net per node")
-    gp1, gp2, gp3, gp4 = h.Signals(4, desc="GATE inverted, one net per storage node")
     x1, x2, x3, x4 = h.Signals(4, desc="storage nodes")
 
     # The data nets form a chain in the order of the nodes along the cell.
@@ -32,13 +37,8 @@ class esthold_dicelat_1:
     drive2 = Inv(DATA)(i=data_b1, o=data2, VDD=VDD, VSS=VSS)
     drive3 = Inv(DATA)(i=data2, o=data_b3, VDD=VDD, VSS=VSS)
     drive4 = Inv(DATA)(i=data_b3, o=data4, VDD=VDD, VSS=VSS)
-    clk1 = Inv(CLOCK)(i=GATE, o=gp1, VDD=VDD, VSS=VSS)
-    clk2 = Inv(CLOCK)(i=GATE, o=gp2, VDD=VDD, VSS=VSS)
-    clk3 = Inv(CLOCK)(i=GATE, o=gp3, VDD=VDD, VSS=VSS)
-    clk4 = Inv(CLOCK)(i=GATE, o=gp4, VDD=VDD, VSS=VSS)
     core = DiceCore(CORE)(
         data1=data_b1, data2=data2, data3=data_b3, data4=data4, gate=GATE,
-        gp1=gp1, gp2=gp2, gp3=gp3, gp4=gp4,
         x1=x1, x2=x2, x3=x3, x4=x4,
         VDD=VDD, VSS=VSS,
     )
@@ -47,24 +47,23 @@ class esthold_dicelat_1:
 
 module = esthold_dicelat_1
 
+# Node by node: the data inverter, the access NMOS under the loop PMOS of the next node, and the loop NMOS.
+# The PMOS drain of each node then sits two nodes away from the NMOS drains of the next, the pair that
+# upsets the latch.
 columns = [
-    ("Mout_n", "Mout_p"),  # gate x1
-    ("Mclk1_n", "Mclk1_p"),  # gate GATE
     ("Mdrive1_n", "Mdrive1_p"),  # gate D
-    ("Mcore_na1", "Mcore_pa1"),  # gates GATE and gp1
-    ("Mcore_ns1", "Mcore_ps2"),  # gates x2 and x1
-    ("Mclk2_n", "Mclk2_p"),  # gate GATE
+    ("Mcore_na1", "Mcore_ps2"),  # gates GATE and x1
+    ("Mcore_ns1", None),  # gate x2
     ("Mdrive2_n", "Mdrive2_p"),  # gate data_b1
-    ("Mcore_na2", "Mcore_pa2"),  # gates GATE and gp2
-    ("Mcore_ns2", "Mcore_ps3"),  # gates x3 and x2
-    ("Mclk3_n", "Mclk3_p"),  # gate GATE
+    ("Mcore_na2", "Mcore_ps3"),  # gates GATE and x2
+    ("Mcore_ns2", None),  # gate x3
     ("Mdrive3_n", "Mdrive3_p"),  # gate data2
-    ("Mcore_na3", "Mcore_pa3"),  # gates GATE and gp3
-    ("Mcore_ns3", "Mcore_ps4"),  # gates x4 and x3
-    ("Mclk4_n", "Mclk4_p"),  # gate GATE
+    ("Mcore_na3", "Mcore_ps4"),  # gates GATE and x3
+    ("Mcore_ns3", None),  # gate x4
     ("Mdrive4_n", "Mdrive4_p"),  # gate data_b3
-    ("Mcore_na4", "Mcore_pa4"),  # gates GATE and gp4
-    ("Mcore_ns4", "Mcore_ps1"),  # gates x1 and x4
+    ("Mcore_na4", "Mcore_ps1"),  # gates GATE and x4
+    ("Mcore_ns4", None),  # gate x1
+    ("Mout_n", "Mout_p"),  # gate x1
 ]
 
 # Every pair of nets that upsets the latch in the two-node strike table, with its drain types.

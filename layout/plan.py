@@ -52,7 +52,7 @@ HISTORY_STEP = 1.0
 VIA_COST = 1.5
 METAL2_FACTOR = 3.0
 SEARCH_MARGIN = 2000
-ROOM_STEPS = 6
+ROOM_STEPS = 14
 ROOM_STEP = 255
 
 
@@ -170,6 +170,9 @@ class Dimensions:
         self.metal1_space = rule("M1_b")
         self.metal1_endcap = rule("M1_c1")
         self.metal1_area = nm(nm(rules["M1_d"]))
+        self.wide_metal1_space = rule("M1_e")
+        self.wide_metal1_width = rule("M1_e_w")
+        self.wide_metal1_run = rule("M1_e_cr")
         self.via1 = rule("V1_a")
         self.via1_space = rule("V1_b")
         self.via1_side = rule("V1_c")
@@ -563,6 +566,7 @@ class Grid:
         self.position = []
         self.node = {}
         self.via = {}
+        self.edge = {}
         width = placement.width
 
         # slots
@@ -604,6 +608,7 @@ class Grid:
                 if s + 1 < len(self.slots):
                     x2 = self.slots[s + 1]
                     edge = self.add("m1h", [("Metal1", (x, y - half1, x2, y + half1))], um(x2 - x), (x, y))
+                    self.edge[(s, r)] = edge
                     self.link(self.node[("m1", s, r)], self.node[("m1", s + 1, r)], edge)
                 if r + 1 < len(ROWS):
                     y2 = ROWS[r + 1]
@@ -622,6 +627,11 @@ class Grid:
                     edge = self.add("via", shapes, VIA_COST, (x, y))
                     self.via[(s, r)] = edge
                     self.link(self.node[("m1", s, r)], self.node[("m2", s, r)], edge)
+
+        # Two horizontal Metal1 runs of one net on neighbouring rows merge into a strip wider than M1_e_w,
+        # which M1_e keeps 0.22 um from other nets over a long run. The router keeps a net off such pairs.
+        self.beside = {edge: [self.edge[key] for key in ((s, r - 1), (s, r + 1)) if key in self.edge]
+                       for (s, r), edge in self.edge.items()}
 
     def add(self, kind, shapes, base, position):
         self.shapes.append(shapes)
@@ -965,7 +975,7 @@ class Router:
                 else:
                     for option in terminal[2]:
                         targets[option] = number
-            found = self.search(net, tree, starts, targets, window)
+            found = self.search(net, tree, starts, targets, window, used)
             if found is None:
                 raise PlanError(f"{grid.placement.name}: net {net} cannot be routed to all its terminals")
             path, edges, origin = found
@@ -987,11 +997,12 @@ class Router:
             raise PlanError(f"{grid.placement.name}: pin {net} has no terminal to join")
         return dict(used=used, gates=chosen, pad=pad)
 
-    def search(self, net, tree, starts, targets, window):
+    def search(self, net, tree, starts, targets, window, used=frozenset()):
         grid = self.grid
         adjacent = grid.adjacent
         position = grid.position
         gate_owner = self.gate_owner
+        beside = grid.beside
         distance = {}
         previous = {}
         heap = []
@@ -1030,6 +1041,8 @@ class Router:
                 if neighbour in gate_owner and neighbour not in targets:
                     continue
                 if not low <= position[neighbour][0] <= high:
+                    continue
+                if edge in beside and any(other in used for other in beside[edge]):
                     continue
                 step = self.cost(neighbour, net)
                 if edge is not None:
@@ -1095,19 +1108,19 @@ def placement_distances(stick, rules=None):
     return group_distances(stick["groups"], placement.diffusions)
 
 
-def plan(stick, rules=None, tracks=None):
+def plan(stick, rules=None, tracks=None, room_steps=ROOM_STEPS):
     check(stick)
     rules = rules if rules is not None else kit_rules.load(technology=stick["technology"])
     tracks = tracks if tracks is not None else kit_tracks.metal_tracks(kit_tracks.load())
     size = Dimensions(rules)
     errors = []
-    for steps in range(ROOM_STEPS + 1):
+    for steps in range(room_steps + 1):
         placement = Placement(stick, size).place(steps)
         try:
             return lay_out(placement, stick, rules, tracks, steps)
         except RoutingError as error:
             errors.append(str(error))
-    raise PlanError(f"{errors[-1]} (tried {ROOM_STEPS + 1} placements up to "
+    raise PlanError(f"{errors[-1]} (tried {room_steps + 1} placements up to "
                     f"{um(placement.width)} um)")
 
 
@@ -1287,6 +1300,11 @@ def build_shapes(placement, grid, router, fixed, gate_terminals):
                     raise GeometryError(f"{name}: two Via1 of net {net} sit closer than {um(size.via1_space)} um "
                                         f"near {um(a[0])} {um(a[1])}", net, "Metal1", [a, b])
     spacing_check(name, metal1, size.metal1_space, "Metal1")
+    for net, strip in wide_runs(metal1, size):
+        raise GeometryError(f"{name}: Metal1 of net {net} merges into a strip wider than "
+                            f"{um(size.wide_metal1_width)} um over {um(strip[2] - strip[0])} um near "
+                            f"{um(strip[0])} {um(strip[1])}, which M1_e keeps {um(size.wide_metal1_space)} um "
+                            f"from other nets", net, "Metal1", [strip])
     spacing_check(name, metal2, size.metal2_space, "Metal2")
     spacing_check(name, via1, size.via1_space, "Via1")
 
@@ -1423,6 +1441,81 @@ def spacing_check(name, shapes, space, layer):
                                     f"{um(space)} um near {um(rect[0])} {um(rect[1])}")
 
 
+def wide_runs(metal1, size):
+    """Strips of one net's Metal1 wider than M1_e_w and longer than M1_e_cr, with another net within M1_e
+    of them. Pieces closer than the Metal1 spacing count as merged, as fill_notches joins them."""
+    def turn(rect):
+        return (rect[1], rect[0], rect[3], rect[2])
+
+    found = wide_rows(metal1, size)
+    turned = {net: [turn(rect) for rect in rects] for net, rects in metal1.items()}
+    found += [(net, turn(strip)) for net, strip in wide_rows(turned, size)]
+    return found
+
+
+def wide_rows(metal1, size):
+    found = []
+    others = SpatialIndex()
+    for net, rects in metal1.items():
+        for rect in rects:
+            others.add(rect, net)
+    for net, pieces in metal1.items():
+        # Runs first: pieces of one band that touch along x.
+        bands = {}
+        for rect in pieces:
+            bands.setdefault((rect[1], rect[3]), []).append((rect[0], rect[2]))
+        rects = []
+        for (low, high), intervals in bands.items():
+            intervals.sort()
+            start, end = intervals[0]
+            for left, right in intervals[1:]:
+                if left > end:
+                    rects.append((start, low, end, high))
+                    start, end = left, right
+                else:
+                    end = max(end, right)
+            rects.append((start, low, end, high))
+        spans = []
+        for i, a in enumerate(rects):
+            for b in rects[i:]:
+                low, high = min(a[1], b[1]), max(a[3], b[3])
+                gap = max(a[1], b[1]) - min(a[3], b[3])
+                left, right = max(a[0], b[0]), min(a[2], b[2])
+                if gap < size.metal1_space and min(right - left, high - low) > size.wide_metal1_width:
+                    spans.append((low, high, left, right))
+        spans.sort()
+        merged = []
+        for low, high, left, right in spans:
+            last = merged[-1] if merged else None
+            if last and (low, high) == (last[1], last[3]) and left <= last[2]:
+                merged[-1] = (last[0], low, max(last[2], right), high)
+            else:
+                merged.append((left, low, right, high))
+        for strip in merged:
+            if strip[2] - strip[0] <= size.wide_metal1_run:
+                continue
+            beside = {}
+            for rect, other in others.near_items(strip, size.wide_metal1_space):
+                if other == net or not too_close(rect, strip, size.wide_metal1_space):
+                    continue
+                side = "above" if rect[1] >= strip[3] else "below" if rect[3] <= strip[1] else None
+                left, right = max(rect[0], strip[0]), min(rect[2], strip[2])
+                if side and right > left:
+                    beside.setdefault((other, side), []).append((left, right))
+            for runs in beside.values():
+                runs.sort()
+                start, end = runs[0]
+                for left, right in runs[1:] + [(math.inf, math.inf)]:
+                    if left > end:
+                        if end - start > size.wide_metal1_run:
+                            found.append((net, strip))
+                            break
+                        start, end = left, right
+                    else:
+                        end = max(end, right)
+    return found
+
+
 def metal2_blockage(metal2, width, tracks, size):
     """Worst count of the flow's Metal2 tracks that our Metal2 blocks, over the placement offsets."""
     m2_pitch = nm(tracks[1])
@@ -1470,7 +1563,11 @@ def main(argv=None):
     parser.add_argument("stick")
     parser.add_argument("--out", required=True)
     parser.add_argument("--tracks", help="make_tracks.tcl of the flow platform")
+    parser.add_argument("--room-steps", type=int, default=ROOM_STEPS,
+                        help=f"widening steps tried after the narrowest placement (default {ROOM_STEPS})")
     arguments = parser.parse_args(argv)
+    if arguments.room_steps < 0:
+        parser.error(f"--room-steps {arguments.room_steps}: a count of widening steps cannot be negative")
     out = Path(arguments.out)
     try:
         try:
@@ -1482,7 +1579,7 @@ def main(argv=None):
         track_table = kit_tracks.load(arguments.tracks)
         tracks = kit_tracks.metal_tracks(track_table)
         rules = kit_rules.load(technology=stick.get("technology") if isinstance(stick, dict) else None)
-        result = plan(stick, rules, tracks)
+        result = plan(stick, rules, tracks, arguments.room_steps)
     except (PlanError, kit_rules.RuleError, kit_tracks.TrackError) as error:
         out.unlink(missing_ok=True)
         print(f"plan: {arguments.stick}: {error}", file=sys.stderr)

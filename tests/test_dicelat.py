@@ -115,7 +115,7 @@ def test_cdl_is_flat_with_units_and_no_multiplier():
     assert lines[1] == ".SUBCKT esthold_dicelat_1 Q D GATE VDD VSS"
     assert lines[2] == "*.PININFO D:I GATE:I Q:O VDD:B VSS:B"
     devices = [line for line in lines if line.startswith("M")]
-    assert len(devices) == 34
+    assert len(devices) == 22
     form = re.compile(r"^M\w+ \w+ \w+ \w+ (VSS sg13_lv_nmos|VDD sg13_lv_pmos) w=[0-9.]+u l=0\.13u ng=1$")
     assert all(form.match(line) for line in devices), [line for line in devices if not form.match(line)]
 

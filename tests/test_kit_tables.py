@@ -169,7 +169,7 @@ def test_layer_agrees_with_kit(name):
 # CELL LIST
 def test_cell_list_matches_signoff():
     config = tomllib.loads((ROOT / "signoff" / "esthold.toml").read_text())
-    assert library.cells() == config["library"]["cells"] == ["esthold_celem2_1", "esthold_maj3_1"]
+    assert library.cells() == config["library"]["cells"] == ["esthold_celem2_1", "esthold_maj3_1", "esthold_dicelat_1"]
 
 
 def test_cell_list_matches_makefile():

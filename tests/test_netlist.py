@@ -13,7 +13,7 @@ HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
 CASES = ROOT / "tests" / "cases" / "netlist"
 EXPECTED = json.loads((CASES / "expected.json").read_text())
 CELLS = tuple(cells())
-DEVICE_COUNTS = {"esthold_celem2_1": 10, "esthold_maj3_1": 12}
+DEVICE_COUNTS = {"esthold_celem2_1": 10, "esthold_maj3_1": 12, "esthold_dicelat_1": 22}
 STICK_FIELDS = ("cell", "generator", "technology", "ports", "directions", "devices",
                 "columns", "groups", "copies", "tracks")
 DEVICE_FIELDS = ("type", "model", "w", "l", "d", "g", "s", "b")
@@ -138,9 +138,10 @@ def test_stick_json_fields(built, cell):
     assert stick["ports"] == EXPECTED[cell]["ports"]
     assert set(stick["directions"]) == set(stick["ports"])
     assert set(stick["directions"].values()) <= {"input", "output", "inout"}
-    assert stick["directions"]["Y"] == "output"
+    outputs = [pin.split(":")[0] for pin in EXPECTED[cell]["pininfo"].split() if pin.endswith(":O")]
+    assert [port for port, direction in stick["directions"].items() if direction == "output"] == outputs
     assert stick["directions"]["VDD"] == stick["directions"]["VSS"] == "inout"
-    assert stick["groups"] == {} and stick["copies"] == {}
+    assert len(stick["groups"]) == EXPECTED[cell].get("groups", 0) and stick["copies"] == {}
     assert isinstance(stick["tracks"], dict)
     devices = stick["devices"]
     assert len(devices) == DEVICE_COUNTS[cell]
@@ -151,7 +152,7 @@ def test_stick_json_fields(built, cell):
         assert isinstance(rec["w"], (int, float)) and isinstance(rec["l"], (int, float))
         assert rec["b"] == {"nmos": "VSS", "pmos": "VDD"}[rec["type"]]
     placed = []
-    for column in stick["columns"]:
+    for index, column in enumerate(stick["columns"]):
         assert set(column) == {"n", "p"}
         gates = set()
         for side, kind in (("n", "nmos"), ("p", "pmos")):
@@ -164,7 +165,8 @@ def test_stick_json_fields(built, cell):
             assert sorted((entry["left"], entry["right"])) == sorted((rec["d"], rec["s"]))
             gates.add(rec["g"])
             placed.append(entry["device"])
-        assert len(gates) == 1, "both devices of a column share one gate net"
+        split = index in EXPECTED[cell].get("split", [])
+        assert len(gates) == (2 if split else 1), f"column {index}: gate nets {sorted(gates)}"
     assert sorted(placed) == sorted(devices), "every device in exactly one column"
 
 
@@ -197,13 +199,13 @@ def test_columns_and_strips(built, cell):
     gates = [devices[(c["n"] or c["p"])["device"]]["g"] for c in stick["columns"]]
     assert gates == EXPECTED[cell]["gates"]
     for side in ("n", "p"):
-        entries = [c[side] for c in stick["columns"]]
-        strips = [[entries[0]["left"], entries[0]["right"]]]
-        for a, b in zip(entries, entries[1:]):
-            if a["right"] == b["left"]:
-                strips[-1].append(b["right"])
-            else:
-                strips.append([b["left"], b["right"]])
+        strips, last = [], None
+        for entry in (c[side] for c in stick["columns"]):
+            if entry is not None and last is not None and last["right"] == entry["left"]:
+                strips[-1].append(entry["right"])
+            elif entry is not None:
+                strips.append([entry["left"], entry["right"]])
+            last = entry
         assert strips == EXPECTED[cell]["strips"][side]
 
 
@@ -291,7 +293,7 @@ PLAN_DIR = "tests/cases/plan"
 PLAN_CASES = {
     # cell: devices, columns, tap columns
     "case_flop": (24, 12, []),
-    "case_dice": (16, 8, []),
+    "case_dice": (12, 8, []),
     "case_two_copies": (48, 27, [0, 13, 26]),
 }
 
@@ -335,9 +337,9 @@ def test_dice_groups_and_strips(tmp_path):
     }
     assert groups["x41"]["members"] == [["x4"], ["x1"]]
     assert strip(stick, "n") == ["data1", "x1", "VSS", "x2", "data2", "|", "data3", "x3", "VSS", "x4", "data4"]
-    assert strip(stick, "p") == ["data2", "x2", "VDD", "x3", "data3", "|", "data4", "x4", "VDD", "x1", "data1"]
-    gates = [device["g"] for device in stick["devices"].values() if device["g"].startswith("gp")]
-    assert sorted(gates) == [f"gp{i}" for i in range(1, 5)], "one clock net per node's access"
+    assert strip(stick, "p") == ["-", "x2", "VDD", "x3", "-", "-", "x4", "VDD", "x1", "-"]
+    access = {name: device["g"] for name, device in stick["devices"].items() if "_na" in name}
+    assert sorted(access.values()) == ["gate"] * 4, "every access NMOS on the gate input, no inner clock net"
 
 
 def test_two_copies_declare_their_devices(tmp_path):

@@ -141,6 +141,54 @@ def test_spacing_check_sees_a_close_pair(rules):
     assert close_pairs(shapes, rules["M1_b"]) == [("a", "b", [0, 0, 0.16, 0.16])]
 
 
+# WIDE METAL1
+# One net's runs on rows 0.17 um apart merge into a 0.33 um strip, wider than M1_e_w. Another net runs
+# beside it, at 0.18 um, less than M1_e, in pieces of 0.255 um as the router draws them.
+def doubled(length, gap=0.01, space=0.18):
+    top = 1.47 + 0.16 + gap
+    strip = {"a": [[5.0, 1.47, 5.0 + length, 1.63], [5.0, top, 5.0 + length, top + 0.16]]}
+    below = 1.47 - space
+    strip["b"] = [[4.5 + 0.255 * k, below - 0.16, 4.755 + 0.255 * k, below] for k in range(12)]
+    return strip
+
+
+def wide(shapes):
+    return plan.wide_runs({net: [nanometres(rect) for rect in rects] for net, rects in shapes.items()},
+                          plan.Dimensions(kit_rules.load()))
+
+
+def test_wide_strip_over_a_long_run_is_found():
+    assert [net for net, _ in wide(doubled(1.005))] == ["a"]
+
+
+def test_wide_strip_of_one_micron_passes():
+    assert wide(doubled(1.0)) == []
+
+
+def test_strip_just_past_m1e_width_is_found():
+    assert wide(doubled(1.2, gap=-0.02)) == []
+    assert [net for net, _ in wide(doubled(1.2, gap=-0.015))] == ["a"]
+
+
+def test_strip_of_two_runs_at_the_metal1_spacing_is_not_wide():
+    # 0.18 um apart the runs stay apart, so no strip is wider than M1_e_w
+    assert wide(doubled(1.2, gap=0.18)) == []
+
+
+def test_wide_strip_at_m1e_from_others_passes():
+    assert wide(doubled(1.2, space=0.22)) == []
+    assert [net for net, _ in wide(doubled(1.2, space=0.215))] == ["a"]
+
+
+def test_wide_strip_is_found_upright_too():
+    shapes = {net: [[r[1], r[0], r[3], r[2]] for r in rects] for net, rects in doubled(1.2).items()}
+    assert [net for net, _ in wide(shapes)] == ["a"]
+
+
+def test_rails_alone_are_not_found(plans):
+    assert wide(plans["two_inverters"]["metal1"]) == []
+
+
 # DIFFUSIONS AND GATES
 @pytest.mark.parametrize("name", NORMAL)
 def test_diffusions_and_channels_tile_the_activ(plans, name):
@@ -430,6 +478,12 @@ def test_garbled_stick_fails(capsys, tmp_path):
     stick.write_text((CASES / "two_inverters.json").read_text()[:200])
     message = fails(capsys, tmp_path, stick)
     assert "garbled JSON" in message
+
+
+def test_negative_room_steps_fail(capsys, tmp_path):
+    with pytest.raises(SystemExit):
+        plan.main([str(CASES / "stack2.json"), "--out", str(tmp_path / "plan.json"), "--room-steps", "-1"])
+    assert "--room-steps -1: a count of widening steps cannot be negative" in capsys.readouterr().err
 
 
 # COMMAND LINE

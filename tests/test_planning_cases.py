@@ -15,6 +15,7 @@ NAMES = ("case_flop", "case_dice", "case_two_copies")
 LATCH = "esthold_dicelat_1"
 FLOP_SITES = 30
 GROUP_SPACING = 2.00
+CASE_ROOM_STEPS = 6
 
 
 @pytest.fixture(scope="module")
@@ -28,9 +29,11 @@ def planned(tmp_path_factory):
     made = subprocess.run([str(HDL21_PYTHON), "-m", "cells.netlist", LATCH, "--out", str(folder)],
                           cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert made.returncode == 0, made.stderr
-    # The four plans run side by side, one process each.
+    # The four plans run side by side, one process each. The cases that do not route try the first
+    # CASE_ROOM_STEPS widening steps only, since each failed step costs up to a minute in CI.
     runs = {name: subprocess.Popen([sys.executable, "-m", "layout.plan", str(folder / "stick" / f"{name}.json"),
-                                    "--out", str(folder / "plan" / f"{name}.json")],
+                                    "--out", str(folder / "plan" / f"{name}.json"),
+                                    *(["--room-steps", str(CASE_ROOM_STEPS)] if name in NAMES else [])],
                                    cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
             for name in (*NAMES, LATCH)}
     results = {}
@@ -73,8 +76,6 @@ def test_flop_routes_within_thirty_sites(planned, capsys):
     assert width(result)[1] <= FLOP_SITES
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:case_dice: six nets need long Metal1 rows across "
-                                       "the core and the router leaves them sharing room")
 def test_dice_routes_with_every_group_apart(planned, capsys):
     result = planned["case_dice"]
     report(capsys, (result["out"] + result["err"]).splitlines())
@@ -108,8 +109,6 @@ def test_dicelat_placement_keeps_every_group_apart(latch, capsys):
     assert all(value["distance"] >= GROUP_SPACING for value in distances.values())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:esthold_dicelat_1: the router leaves GATE, the data chain "
-                                       "and the storage nodes sharing room at every width it tries")
 def test_dicelat_routes_with_every_group_apart(latch, capsys):
     report(capsys, (latch["out"] + latch["err"]).splitlines())
     assert latch["code"] == 0, latch["err"]

@@ -543,7 +543,7 @@ def test_pair_command_device_ns_as_planned(half_pairs):
 def test_pair_nets_must_be_nets_of_the_cell(capsys, tmp_path):
     fails(capsys, ["dice_half_clock", "pairs", "--like", CELL, "--netlist", str(CASES / "dice_half_clock.cdl"),
                    "--corner", TT, "--work", str(tmp_path), "--out", str(tmp_path / "pairs.md")],
-          "dice_half_clock.cdl", "has no net gp1")
+          "dice_half_clock.cdl", "has no net data_b1")
 
 
 # BUDGET
@@ -556,16 +556,14 @@ def cell_netlist():
     return seu.read_netlist(CELL_CDL, CELL)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss seu:quiet_budget: the quiet bench strikes 15 nets with both drain "
-                   "types, where the plan counted 14 nets and one, and comes to about 30,000 device-ns at both corners")
 def test_quiet_bench_within_its_budget(cell_netlist):
     corners = seu.pick_corners(seu.LIMITS, [])
     spent = seu.quiet_device_ns(cell_netlist, seu.CELLS[CELL], corners)
     assert spent <= QUIET_BUDGET, f"quiet bench of {CELL}: {spent:.0f} device-ns over {QUIET_BUDGET}"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss seu:pairs_budget: the pair table strikes 66 pairs of storage, "
-                   "clock and data nets, where the plan counted 14, and comes to about 77,000 device-ns at both corners")
+@pytest.mark.xfail(strict=True, reason="listed miss seu:pairs_budget: the pair table strikes 28 pairs of storage "
+                   "and data nets, where the plan counted 14, and comes to about 21,600 device-ns at both corners")
 def test_pair_table_within_its_budget(cell_netlist):
     corners = seu.pick_corners(seu.LIMITS, [])
     spent = seu.pairs_device_ns(cell_netlist, seu.CELLS[CELL], corners)

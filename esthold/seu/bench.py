@@ -68,7 +68,6 @@ CELLS = {
         output="Q",
         supplies=("VDD", "VSS"),
         storage=("x1", "x2", "x3", "x4"),
-        clocks=("gp1", "gp2", "gp3", "gp4"),
         feeds=("data_b1", "data2", "data_b3", "data4"),
     ),
 }

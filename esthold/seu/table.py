@@ -119,7 +119,7 @@ def render(cell, command, netlist, corners, charge_fc, timing, pairs):
         f"# Pair table of {cell}",
         "",
         f"We strike two nets of the latch together, each with {charge_fc:g} fC, and see whether the latch loses its "
-        "stored value. The pairs are every two of the storage nodes and the clock nets.",
+        "stored value. The pairs are every two of the storage nodes and the nets that open or feed their access.",
         "",
         f"- The latch is written while GATE is high, and GATE falls at {timing['gate_fall']:g} ns.",
         f"- D changes to the opposite of the stored value at {timing['d_change']:g} ns and stays there.",

@@ -96,11 +96,18 @@ Both keep the 4.80 um of the drawing before issue 6. The voter's columns run B, 
 ## Limits
 
 - The planning cases of `tests/test_planning_cases.py` do not route yet. The flip-flop with reset fails at every width up to 11.04 um, the DICE core up to 8.64 um, and the two copies up to 20.64 um. In the flip-flop each clock net drives the NMOS of two split columns and the PMOS of two others, so the two clock lines must cross, and the router leaves them sharing room. The placement of the DICE core keeps every group apart, with 2.17 um for x1-x3 and x2-x4 and 2.85 um for each directed neighbouring pair. These are listed misses in `signoff/pending`.
-- The DICE latch `esthold_dicelat_1` does not route at any width up to 16.8 um, so it is not drawn. Its columns run node by node, each node a clock inverter, a data inverter, the access pair and a loop column that pairs the node's NMOS with the next node's PMOS. The data inverters form a chain in that order. Before routing, the placement keeps all 45 groups of the pair table at 2.42 um or more, and no gate line needs more than 5 Metal1 rows. The router still leaves GATE, the data chain and the storage nodes sharing room after 60 rounds. GATE reaches every node, and one storage net runs the whole length to close the ring.
-- Runs of issue 7 that did not route either, none of them committed:
-  - more than 25 other column orders of the latch, some of them found by annealing against the cut width and the group distances
+- The DICE latch `esthold_dicelat_1` routes at its 14th placement, 13.92 um wide, and blocks 17 of the 34 Metal2 tracks over it. Its 13 narrower placements, from 7.20 um, do not route, so it misses the area goal of 48 um2 with 52.6 um2. Its columns run node by node: the data inverter, the access NMOS under the loop PMOS of the next node, and the loop NMOS, with the output inverter at the end. The PMOS drain of each node then sits two nodes away from the NMOS drains of the next, and the least distance of the 14 groups is 4.72 um at that width.
+- A plan therefore tries up to 15 widths, each of up to 60 rounds. The DICE latch takes about a minute and a half. The planning cases of `tests/test_planning_cases.py` that do not route try only the first 7, to keep CI short, so a route at a wider step is not looked for there.
+- Two Metal1 runs of one net on neighbouring rows merge into a strip 0.33 um wide, and the kit's M1_e then wants 0.22 um to other nets along more than 1 um. The router keeps a net off the row beside its own horizontal runs, and the planner stops a plan with such a strip beside another net (`wide_runs`, tests in `tests/test_plan.py`). A first route of the latch at 12.96 um had one and failed M1.e in `signoff run`.
+- Runs of issue 7 on the latch of 22 transistors that did not route, none of them committed, all with 7 widths unless said:
+  - 18 column orders, the committed one among them: single-device loop columns, the access NMOS paired with a loop PMOS, the output inverter at either end. Each was tried at widths up to at least 10.56 um, and seven of them up to at least 14.4 um
+  - row grids of 0.185 and 0.195 um pitch in the band, so that a via beside a wire keeps the Metal1 spacing
+  - a preferred Metal1 row per net, given to the router as a cost
+  - a negotiation whose present cost multiplies the base and history cost, with a shuffled net order
+  - the same orders without pin pads. The best came to 3 shared resources, so the pads of D, GATE and Q take much of the room
+- Runs of issue 7 on the first design of 34 transistors, with a clock inverter and a transmission gate per node, none of them committed:
+  - more than 25 other column orders, some of them found by annealing against the cut width and the group distances
   - the router with horizontal Metal2 added, at equal and higher cost than Metal1
   - contacted pitches widened by 0.12 and 0.24 um
   - other negotiation schedules of up to 150 rounds
 - In a run of issue 7, a test cell with k inverters on either side of a middle one routed when 5 rows crossed the middle gate line and failed at every width up to 14.4 um when 6 did. The router therefore fills at most 5 of the 6 rows. The test cell is built in `tests/test_plan_capacity.py`, whose tests check only the row count before routing.
-- A plan that fails tries seven widths of up to 60 rounds each, so it takes about a minute before it stops.

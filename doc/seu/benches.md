@@ -34,24 +34,27 @@ The bench stops with an error when the fault-free cell has not settled by a stri
 | Bench | Netlist | Strikes | Figures |
 |---|---|---|---|
 | `quiet` | the netlist of `signoff extract`, or the schematic until the cell is drawn, or `--netlist` | every net except the supplies and the inputs, both drain types, both stored values, 10, 30 and 100 fC, both strike times | `quiet_errors`, `device_ns`, one `miss:` line per wrong output |
-| `pairs` | the schematic CDL at both corners of the limits file | every pair drawn from the storage nodes, the clock nets and the data nets, both stored values, the four drain-type combinations, 100 fC | the table in `doc/seu/CELL_pairs.md`, `device_ns` |
+| `pairs` | the schematic CDL at both corners of the limits file | every pair drawn from the storage nodes, the clock nets and the data nets that the cell has, both stored values, the four drain-type combinations, 100 fC | the table in `doc/seu/CELL_pairs.md`, `device_ns` |
 
-Inside `signoff run` the quiet bench is the `[[bench]]` `seu_dicelat` and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner from `signoff`. The latch is not drawn yet, so `signoff` runs it on the schematic and reports the item `dicelat_quiet_errors/schematic`. Outside `signoff`, the corner comes by name from `signoff/esthold.limits.toml`.
+Inside `signoff run` the quiet bench is the `[[bench]]` `seu_dicelat` and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner from `signoff`. The netlist is the one `signoff extract` writes from the layout. Outside `signoff`, the corner comes by name from `signoff/esthold.limits.toml`.
 
 ## Results of esthold_dicelat_1
 
-The pair table sets the cell's groups. Its generator writes it, and `make test` writes it again into `build/seu/` for `[[rebuilt]]` to compare. Of 66 pairs, 45 upset the latch at some stored value and corner. No storage node upsets together with its own clock net or its own data net, so the nets of one node may sit together.
+The pair table sets the cell's groups. Its generator writes it, and `make test` writes it again into `build/seu/` for `[[rebuilt]]` to compare. The latch has no clock net inside, since each access is one NMOS on GATE, so the pairs are drawn from the four storage nodes and the four data nets. Of 28 pairs, 14 upset the latch at some stored value and corner. No storage node upsets together with its own data net, and no two data nets upset it together, so the nets of one node may sit together.
 
 The cell module reads its groups from the committed table. When the circuit changes its nets, we write the table once from a CDL built with an empty group list, then build the cell again.
 
-Figures of runs made on 2026-12-22 with `python3 -m esthold.seu esthold_dicelat_1 quiet --netlist build/cdl/esthold_dicelat_1.cdl` (the schematic, both corners):
+Figures of runs made on 2026-12-22 and 2026-12-23 with `python3 -m esthold.seu esthold_dicelat_1 quiet --netlist build/cdl/esthold_dicelat_1.cdl`, the same command with `pairs` (the schematic of 22 transistors, both corners), and `signoff run signoff/esthold.toml`:
 
 | Run | typ_1p20V_25C | slow_1p08V_125C | device-ns |
 |---|---|---|---|
-| quiet bench, schematic | 0 | 0 | 30,437 |
-| pair table, schematic | 40 pairs upset | 45 pairs upset | 77,438 |
+| quiet bench, schematic | 0 | 0 | 13,746 |
+| quiet bench in `signoff run`, extracted netlist of the 13.92 um layout | 0 | 0 | 13,746 |
+| pair table, schematic | 12 pairs upset | 14 pairs upset | 21,595 |
 
-The plan's budget is 17,000 device-ns for the quiet bench and 7,000 for the pair table. Both are over. The quiet bench strikes 15 nets with both drain types where the plan counted 14 nets and one, and the pair table 66 pairs where it counted 14. Each overrun is a row of `signoff/pending` and a strict xfail in `tests/test_seu.py`.
+A first route of the latch at 12.96 um, not committed since its Metal1 broke M1_e, gave 1 quiet error on its extracted netlist at slow_1p08V_125C: net x1, NMOS drain, stored value 0, 100 fC, at the later strike. x1 also drives the output inverter, so its recovery after the later strike ends close to the judging point. The committed layout gives 0 at both corners, but this margin is thin, and any change of the layout must run the bench again.
+
+The plan's budget is 17,000 device-ns for the quiet bench and 7,000 for the pair table. The quiet bench is within it. The pair table is over, since it strikes 28 pairs where the plan counted 14. The overrun is the row `seu:pairs_budget` of `signoff/pending` and a strict xfail in `tests/test_seu.py`.
 
 ## Cases
 
