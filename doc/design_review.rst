@@ -174,9 +174,44 @@ The change of issue 7 (the access NMOS of the DICE latch on GATE itself, and a p
      - The budget rows count 14 pairs for the pair table and 14 nets for the quiet bench.
      - minor
      - The overrun is stated and no strike is dropped.
-     - Each bench prints its device-ns and ``tests/test_seu.py`` holds them to the plan's rows, as strict xfails while they are over. Open, rows ``seu:pairs_budget`` and ``seu:quiet_budget``.
+     - Each bench prints its device-ns and ``tests/test_seu.py`` holds them to the plan's rows, as a strict xfail while over. The quiet bench is within its row since the second change of issue 7 (13,746 device-ns). Open, row ``seu:pairs_budget``.
    * - 27
      - GATE loads the clock with about 6.7 fF against 3.2 fF for ``sg13g2_dlhq_1`` by the same measure.
      - minor
-     - The clock inverters stay at the least width we use, and the datasheet gives the GATE capacitance beside the kit cell's.
+     - The second change of issue 7 drops the clock inverters, so GATE drives four access NMOS of 0.30 um only. The datasheet gives the GATE capacitance beside the kit cell's.
      - The characteriser's GATE capacitance at both corners against the kit Liberty. Open, row ``review:27``.
+
+Fourth round
+------------
+
+The second change of issue 7 writes each node of the DICE latch through one NMOS on GATE, with no clock inverter and no clock net inside the cell (22 transistors), and draws the pair table from the storage nodes and the data nets. One fresh reviewer read it and ran about 45 ngspice decks of its own on the schematic at both corners. It found single-node strikes in the hold phase harmless (0 wrong outputs of 360 runs a corner, 10 to 500 fC, D opposite and equal), the write sound over 120 mismatch samples a corner, and GATE at 1.76 fF against 3.23 fF for ``sg13g2_dlhq_1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test and state
+   * - 28
+     - A 100 fC strike on the NMOS drain of x1 from 650 to 150 ps before GATE falls, at tt with D held at 0, drags data_b1 low through the open access. data_b1 feeds the next inverter of the data chain, so x2, x3 and x4 are written the wrong way too and the latch closes on four wrong nodes. Six net, drain and value cases upset at tt and five at ss. The benches strike in the hold phase only, so ``dicelat_quiet_errors`` reads 0.
+     - serious
+     - No data net drives another: data_b1 and data_b3 from D, data2 and data4 each through an inverter of its own on D (26 transistors).
+     - ``tests/test_dicelat.py`` strikes x1, x2, data_b1 and data2 at 0.6, 0.4 and 0.2 ns before GATE falls at both corners. The drawn latch fails it, a strict xfail. The case ``tests/cases/seu/dice_tree.cdl`` with the fix passes it and the transparency test. In issue 7 the planner did not route the fix in six column orders up to 19.2 um, so the drawn cell keeps the chain. Open, row ``review:28``.
+   * - 29
+     - The pair table strikes at 100 fC only. {data_b1, data_b3} and {data2, data4}, both NMOS drains, upset the latch from 140 to 160 fC and are in no group, so EH.GS would not check their distance. Two groups are in only because ss caught them at 100 fC.
+     - serious
+     - The pair table strikes at 1 pC as well, and a pair that upsets at either charge is a group.
+     - The pair table lists both data pairs as groups. Open, row ``review:29``. In the drawn latch the NMOS drains of data_b1 and data_b3 sit 5.74 um apart, and those of data2 and data4 also 5.74 um, measured on its plan.
+   * - 30
+     - At ss, D to Q takes 398 and 498 ps against 283 and 250 ps for ``sg13g2_dlhq_1``, and setup 370 and 380 ps against 60 and 150 ps, since x4 takes D through four inverters and an NMOS passes a weak high.
+     - minor
+     - The data tree of finding 28 gives 150 and 200 ps setup at ss. The datasheet gives setup and D to Q beside the kit cell's.
+     - The characteriser's setup and D-to-Q arcs at both corners against the kit Liberty. Open, row ``review:30``.
+   * - 31
+     - The rule as first worded, that no net struck inside the cell opens an access, is false: a data net struck below VSS opens its own node's access. The plan's Cells and Netlist step still name clock nets, and its budget rows count 14 nets and 30 devices.
+     - minor
+     - No net inside the cell opens the access of two nodes, and a data net opens only its own node's. The plan's text and budget rows are counted again for the drawn cell.
+     - This table and ``doc/seu/benches.md`` state the rule so. The plan is not ours to edit here. Open, row ``review:31``.

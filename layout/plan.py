@@ -1300,7 +1300,9 @@ def build_shapes(placement, grid, router, fixed, gate_terminals):
                     raise GeometryError(f"{name}: two Via1 of net {net} sit closer than {um(size.via1_space)} um "
                                         f"near {um(a[0])} {um(a[1])}", net, "Metal1", [a, b])
     spacing_check(name, metal1, size.metal1_space, "Metal1")
-    for net, strip in wide_runs(metal1, size):
+    wide = wide_runs(metal1, size)
+    if wide:
+        net, strip = wide[0]
         raise GeometryError(f"{name}: Metal1 of net {net} merges into a strip wider than "
                             f"{um(size.wide_metal1_width)} um over {um(strip[2] - strip[0])} um near "
                             f"{um(strip[0])} {um(strip[1])}, which M1_e keeps {um(size.wide_metal1_space)} um "
@@ -1464,17 +1466,8 @@ def wide_rows(metal1, size):
         bands = {}
         for rect in pieces:
             bands.setdefault((rect[1], rect[3]), []).append((rect[0], rect[2]))
-        rects = []
-        for (low, high), intervals in bands.items():
-            intervals.sort()
-            start, end = intervals[0]
-            for left, right in intervals[1:]:
-                if left > end:
-                    rects.append((start, low, end, high))
-                    start, end = left, right
-                else:
-                    end = max(end, right)
-            rects.append((start, low, end, high))
+        rects = [(left, low, right, high) for (low, high), intervals in bands.items()
+                 for left, right in joined(intervals)]
         spans = []
         for i, a in enumerate(rects):
             for b in rects[i:]:
@@ -1502,18 +1495,20 @@ def wide_rows(metal1, size):
                 left, right = max(rect[0], strip[0]), min(rect[2], strip[2])
                 if side and right > left:
                     beside.setdefault((other, side), []).append((left, right))
-            for runs in beside.values():
-                runs.sort()
-                start, end = runs[0]
-                for left, right in runs[1:] + [(math.inf, math.inf)]:
-                    if left > end:
-                        if end - start > size.wide_metal1_run:
-                            found.append((net, strip))
-                            break
-                        start, end = left, right
-                    else:
-                        end = max(end, right)
+            if any(right - left > size.wide_metal1_run for runs in beside.values() for left, right in joined(runs)):
+                found.append((net, strip))
     return found
+
+
+def joined(intervals):
+    """Intervals that touch or overlap, joined, from left to right."""
+    result = []
+    for left, right in sorted(intervals):
+        if result and left <= result[-1][1]:
+            result[-1] = (result[-1][0], max(result[-1][1], right))
+        else:
+            result.append((left, right))
+    return result
 
 
 def metal2_blockage(metal2, width, tracks, size):

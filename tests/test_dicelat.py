@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CELL = ROOT / "build" / "cdl" / "esthold_dicelat_1.cdl"
 SHARED_DATA = ROOT / "tests" / "cases" / "seu" / "dice_shared_data.cdl"
+TREE = ROOT / "tests" / "cases" / "seu" / "dice_tree.cdl"
 CORNERS = {"tt": (1.2, 25), "ss": (1.08, 125)}
 EDGES = (0.05, 0.5)  # ns, of D
 GATE_EDGE = 0.05  # ns
@@ -101,6 +102,86 @@ def test_shared_data_nets_do_not_pass_a_falling_d(tmp_path):
     # Design review, third round: one data_b inverter for x2 and x4 loses against the loop.
     values = simulate(tmp_path, SHARED_DATA, "tt")
     assert any("falling D" in line for line in wrong_checks(values, "tt"))
+
+
+# STRIKES WHILE GATE IS HIGH
+# Design review, fourth round: a node struck just before GATE falls drags its data net through the open
+# access. The latch holds D = 0 (Q = 0, x1 = 1), GATE falls at 3.0 ns, and Q is judged 2 ns later.
+EDGE_FALL = 3.0  # ns
+EDGE_JUDGE = 5.0  # ns
+EDGE_CHARGE = 100  # fC
+EDGE_BEFORE = (0.6, 0.4, 0.2)  # ns before GATE falls
+EDGE_STRIKES = [("x1", "n"), ("x2", "n"), ("data_b1", "n"), ("data_b1", "p"), ("data2", "n"), ("data2", "p")]
+
+
+def flat(cdl, suffix, ports):
+    """The cell's devices with its ports on the deck's nets and every inner net made its own."""
+    header = re.search(r"^\.SUBCKT (\S+) (.+)$", cdl, re.MULTILINE)
+    names = dict(zip(header.group(2).split(), ports))
+    lines = []
+    for line in cdl.splitlines():
+        if line.startswith("M"):
+            words = line.split()
+            nets = [names.get(net, f"{net}_{suffix}") for net in words[1:5]]
+            lines.append(" ".join([f"X{words[0]}_{suffix}", *nets, *words[5:]]))
+    return lines
+
+
+def edge_deck(cdl, corner):
+    vdd, temp = CORNERS[corner]
+    pulse = "{q}/({a}-{b})*(exp(-max(time-{t},0)/{a})-exp(-max(time-{t},0)/{b}))"
+    lines = [f"edge strikes at {corner}", f".lib cornerMOSlv.lib mos_{corner}", f".temp {temp}",
+             f"VDD vdd 0 {vdd}", f"VGATE gate 0 PWL(0 0 0.5n 0 0.55n {vdd} {EDGE_FALL}n {vdd} {EDGE_FALL + GATE_EDGE}n 0)",
+             "VD d 0 0"]
+    cases = [(net, drain, before) for net, drain in EDGE_STRIKES for before in EDGE_BEFORE]
+    for index, (net, drain, before) in enumerate(cases):
+        lines += flat(cdl, index, ["q%d" % index, "d", "gate", "vdd", "0"])
+        lines.append(f"CQ{index} q{index} 0 {LOAD}")
+        node = f"{net}_{index}"
+        current = pulse.format(q=f"{EDGE_CHARGE}e-15", a="164e-12", b="50e-12", t=f"{EDGE_FALL - before:.3f}e-9")
+        ends = f"{node} 0" if drain == "n" else f"vdd {node}"
+        lines.append(f"BS{index} {ends} I={current}")
+        lines.append(f".meas tran q{index} FIND v(q{index}) AT={EDGE_JUDGE}n")
+    lines += [f".tran 1p {EDGE_JUDGE + 0.1}n 0 10p", ".end", ""]
+    return "\n".join(lines), cases
+
+
+def edge_upsets(work, cdl_path, corner):
+    if not cdl_path.exists():
+        pytest.fail(f"{cdl_path.relative_to(ROOT)} is missing; run make netlists")
+    text, cases = edge_deck(cdl_path.read_text(), corner)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "edge.cir").write_text(text)
+    spiceinit = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (work / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "edge.cir", "-o", "edge.log"], cwd=work, env=environment,
+                         capture_output=True, text=True)
+    log = (work / "edge.log").read_text() if (work / "edge.log").exists() else ""
+    assert run.returncode == 0, f"ngspice failed in {work}: {run.stderr[-2000:]}{log[-2000:]}"
+    values = {int(match.group(1)): float(match.group(2))
+              for match in re.finditer(r"^q(\d+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
+    missing = [index for index in range(len(cases)) if index not in values]
+    assert not missing, f"{work / 'edge.log'}: no value for cases {missing}"
+    vdd = CORNERS[corner][0]
+    return [cases[index] for index, q in sorted(values.items()) if q > vdd / 2]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss review:28: the data nets form a chain, so x1 or data_b1 struck "
+                                       "before GATE falls writes every node after it")
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_strike_before_gate_falls_leaves_q(tmp_path, corner):
+    assert edge_upsets(tmp_path, CELL, corner) == []
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_data_tree_holds_a_strike_before_gate_falls(tmp_path, corner):
+    assert edge_upsets(tmp_path, TREE, corner) == []
+
+
+def test_data_tree_is_transparent_and_holds(tmp_path):
+    values = simulate(tmp_path, TREE, "ss")
+    assert wrong_checks(values, "ss") == []
 
 
 def test_checks_fall_between_edges():

@@ -95,12 +95,14 @@ Both keep the 4.80 um of the drawing before issue 6. The voter's columns run B, 
 
 ## Limits
 
-- The planning cases of `tests/test_planning_cases.py` do not route yet. The flip-flop with reset fails at every width up to 11.04 um, the DICE core up to 8.64 um, and the two copies up to 20.64 um. In the flip-flop each clock net drives the NMOS of two split columns and the PMOS of two others, so the two clock lines must cross, and the router leaves them sharing room. The placement of the DICE core keeps every group apart, with 2.17 um for x1-x3 and x2-x4 and 2.85 um for each directed neighbouring pair. These are listed misses in `signoff/pending`.
+- The flip-flop planning cases of `tests/test_planning_cases.py` do not route yet. The flip-flop with reset fails at every width up to 11.04 um and the two copies up to 20.64 um. In the flip-flop each clock net drives the NMOS of two split columns and the PMOS of two others, so the two clock lines must cross, and the router leaves them sharing room. These are listed misses in `signoff/pending`. The DICE core routes at 6.72 um, with every group 3.19 um apart or more.
 - The DICE latch `esthold_dicelat_1` routes at its 14th placement, 13.92 um wide, and blocks 17 of the 34 Metal2 tracks over it. Its 13 narrower placements, from 7.20 um, do not route, so it misses the area goal of 48 um2 with 52.6 um2. Its columns run node by node: the data inverter, the access NMOS under the loop PMOS of the next node, and the loop NMOS, with the output inverter at the end. The PMOS drain of each node then sits two nodes away from the NMOS drains of the next, and the least distance of the 14 groups is 4.72 um at that width.
 - A plan therefore tries up to 15 widths, each of up to 60 rounds. The DICE latch takes about a minute and a half. The planning cases of `tests/test_planning_cases.py` that do not route try only the first 7, to keep CI short, so a route at a wider step is not looked for there.
 - Two Metal1 runs of one net on neighbouring rows merge into a strip 0.33 um wide, and the kit's M1_e then wants 0.22 um to other nets along more than 1 um. The router keeps a net off the row beside its own horizontal runs, and the planner stops a plan with such a strip beside another net (`wide_runs`, tests in `tests/test_plan.py`). A first route of the latch at 12.96 um had one and failed M1.e in `signoff run`.
-- Runs of issue 7 on the latch of 22 transistors that did not route, none of them committed, all with 7 widths unless said:
-  - 18 column orders, the committed one among them: single-device loop columns, the access NMOS paired with a loop PMOS, the output inverter at either end. Each was tried at widths up to at least 10.56 um, and seven of them up to at least 14.4 um
+- The latch with each data net from its own inverter (`tests/cases/seu/dice_tree.cdl`, design review finding 28) did not route in issue 7, in six column orders, one of them at all 15 widths up to 17.28 um and five at every second width up to 17.28 to 19.2 um. D then reaches nodes 1 and 3 as well as the inverters for 2 and 4, and the router leaves D and the data nets sharing room with the storage nodes.
+- Other runs of issue 7 on the latch of 22 transistors, none of them committed, all with 7 widths unless said:
+  - 18 column orders, the committed one among them: single-device loop columns, the access NMOS paired with a loop PMOS, the output inverter at either end. Each was tried at widths up to at least 10.56 um
+  - seven of those orders and three more at wider placements, up to 14.4 um or more. Besides the committed order, only one with the loop NMOS before the access pair routed, at 15.36 um
   - row grids of 0.185 and 0.195 um pitch in the band, so that a via beside a wire keeps the Metal1 spacing
   - a preferred Metal1 row per net, given to the router as a cost
   - a negotiation whose present cost multiplies the base and history cost, with a shuffled net order

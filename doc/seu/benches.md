@@ -65,5 +65,19 @@ The tests require quiet errors above 0 at tt. The figures come from runs of 2026
 | `tests/cases/seu/latch_plain.cdl` | an unhardened latch in the kit's style, one storage node | 30 and 62 |
 | `tests/cases/seu/dice_half_clock.cdl` | a DICE latch whose two halves each have one clock pair | 12 and 28, every miss on a half's clock net at stored value 0 |
 | `tests/cases/seu/latch_slow_data.cdl` | the plain latch with 200 fF on its inverted data net | the bench stops on the settle check |
+| `tests/cases/seu/dice_tree.cdl` | the DICE latch with no data net driving another, 26 transistors | not run by the benches. See the strikes before GATE falls below |
 
 A cross-check in `tests/test_seu.py` builds a deck of one instance by hand, strikes the plain latch's storage node at 100 fC with stored value 1, and matches the bench's verdict. The same hand deck with the sense reversed holds, so a swapped sense or a wrong stored value in the bench fails that test.
+
+## Strikes before GATE falls
+
+The benches strike in the hold phase only. While GATE is high the access of each node is open, so a struck node drags its own data net. In the drawn latch the data nets form a chain, and a strike on x1 or data_b1 in the last 0.9 ns before GATE falls carries on to every node after it, so the latch closes on the wrong value (design review finding 28). No net inside the cell opens the access of two nodes, and a data net opens only its own node's, but the chain lets one data net write the others.
+
+`tests/test_dicelat.py` strikes x1, x2, data_b1 and data2 with both drain types at 100 fC, 0.6, 0.4 and 0.2 ns before GATE falls, with D held at 0, and judges Q 2 ns after the fall, at both corners.
+
+| Netlist | Wrong Q, tt | Wrong Q, ss |
+|---|---|---|
+| `esthold_dicelat_1` schematic, data chain | 7 of 18 | 6 of 18 |
+| `tests/cases/seu/dice_tree.cdl`, each data net from its own inverter | 0 of 18 | 0 of 18 |
+
+The figures come from runs of 2026-12-23 of that test's deck. The drawn latch fails the test, a strict xfail and row `review:28` of `signoff/pending`, until the planner routes the tree.
