@@ -44,16 +44,22 @@ build/cdl/%.cdl build/stick/%.json: cells/%.py cells/blocks.py cells/netlist.py 
 	mkdir -p build/cdl build/stick
 	$(HDL21_VENV)/bin/python -m cells.netlist $* --out build
 
-# The DICE latch takes its groups from its committed pair table.
-build/cdl/esthold_dicelat_1.cdl build/stick/esthold_dicelat_1.json: doc/seu/esthold_dicelat_1_pairs.md esthold/seu/table.py
+# The DICE latch takes its groups from its committed pair tables.
+build/cdl/esthold_dicelat_1.cdl build/stick/esthold_dicelat_1.json: doc/seu/esthold_dicelat_1_pairs.md doc/seu/esthold_dicelat_1_1000fc_pairs.md esthold/seu/table.py
 
-# PAIR TABLE
-# Rebuilt from the schematic at both corners and compared with the committed table by [[rebuilt]].
-pairs: build/seu/esthold_dicelat_1_pairs.md
+# PAIR TABLES
+# Rebuilt from the schematic at both corners, at 100 fC and at 1 pC, and compared with the committed
+# tables by [[rebuilt]].
+PAIR_TABLES := build/seu/esthold_dicelat_1_pairs.md build/seu/esthold_dicelat_1_1000fc_pairs.md
+pairs: $(PAIR_TABLES)
 
 build/seu/%_pairs.md: build/cdl/%.cdl $(ESTHOLD_SOURCES) signoff/esthold.limits.toml $(VENV_STAMP)
 	mkdir -p build/seu
 	$(VENV)/bin/python -m esthold.seu $* pairs --netlist $< --out $@
+
+build/seu/%_1000fc_pairs.md: build/cdl/%.cdl $(ESTHOLD_SOURCES) signoff/esthold.limits.toml $(VENV_STAMP)
+	mkdir -p build/seu
+	$(VENV)/bin/python -m esthold.seu $* pairs --charge 1000 --netlist $< --out $@
 
 # PLAN
 plans: $(PLAN)
@@ -87,7 +93,7 @@ all: venvs $(CDL) $(GDS) $(LEF)
 views: $(CDL) $(LEF) pairs
 	cp $(CDL) cdl/
 	cp $(LEF) lef/
-	cp build/seu/esthold_dicelat_1_pairs.md doc/seu/
+	cp $(PAIR_TABLES) doc/seu/
 
 # TESTS
 unit: venvs

@@ -66,7 +66,8 @@ columns = [
     ("Mout_n", "Mout_p"),  # gate x1
 ]
 
-# Every pair of nets that upsets the latch in the two-node strike table, with its drain types.
-groups = read_groups(Path(__file__).resolve().parent.parent / "doc" / "seu" / "esthold_dicelat_1_pairs.md")
+# Every pair of nets that upsets the latch in the two-node strike tables of 100 fC and 1 pC, with its drain types.
+TABLES = Path(__file__).resolve().parent.parent / "doc" / "seu"
+groups = read_groups(TABLES / "esthold_dicelat_1_pairs.md", TABLES / "esthold_dicelat_1_1000fc_pairs.md")
 copies = {}
 tracks = {}

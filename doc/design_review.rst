@@ -204,7 +204,7 @@ The second change of issue 7 writes each node of the DICE latch through one NMOS
      - The pair table strikes at 100 fC only. {data_b1, data_b3} and {data2, data4}, both NMOS drains, upset the latch from 140 to 160 fC and are in no group, so EH.GS would not check their distance. Two groups are in only because ss caught them at 100 fC.
      - serious
      - The pair table strikes at 1 pC as well, and a pair that upsets at either charge is a group.
-     - The pair table lists both data pairs as groups. Open, row ``review:29``. In the drawn latch the NMOS drains of data_b1 and data_b3 sit 5.74 um apart, and those of data2 and data4 also 5.74 um, measured on its plan.
+     - The second table, ``doc/seu/esthold_dicelat_1_1000fc_pairs.md``, finds the 30 upsetting cases of the 100 fC table and 6 more, and the cell takes its 16 groups from both, the two data pairs among them. ``tests/test_seu.py`` joins the groups of two tables in both orders. The drawn latch keeps both data pairs 5.74 um apart. Done in issue 7.
    * - 30
      - At ss, D to Q takes 398 and 498 ps against 283 and 250 ps for ``sg13g2_dlhq_1``, and setup 370 and 380 ps against 60 and 150 ps, since x4 takes D through four inverters and an NMOS passes a weak high.
      - minor

@@ -142,6 +142,24 @@ def test_groups_read_from_table(tmp_path):
     }
 
 
+def test_groups_join_two_tables(tmp_path):
+    # x1-x2 upsets with pn in one table and np in the other, x1-x3 in the second only
+    first, second = tmp_path / "first.md", tmp_path / "second.md"
+    first.write_text(table_text({(("x1", "x2"), "1", "pn", TT)}))
+    second.write_text(table_text({(("x1", "x2"), "1", "np", SS), (("x1", "x3"), "0", "nn", TT)}))
+    joined = {"x1_x2": {"members": [["x1"], ["x2"]], "drains": ["np", "pn"]},
+              "x1_x3": {"members": [["x1"], ["x3"]], "drains": ["nn"]}}
+    assert table.read_groups(first, second) == joined
+    assert table.read_groups(second, first) == joined
+
+
+def test_groups_of_a_missing_second_table_fail(tmp_path):
+    first = tmp_path / "first.md"
+    first.write_text(table_text(UPSETS))
+    with pytest.raises(table.PairTableError, match="no such pair table"):
+        table.read_groups(first, tmp_path / "absent.md")
+
+
 def test_table_reads_back_what_was_written(tmp_path):
     path = tmp_path / "pairs.md"
     path.write_text(table_text(UPSETS))
@@ -540,6 +558,19 @@ def test_pair_command_device_ns_as_planned(half_pairs):
     assert figures(stdout)["device_ns"] == round(planned)
 
 
+@pytest.mark.parametrize("charge", ["0", "-100"])
+def test_pair_charge_must_be_above_zero(capsys, tmp_path, charge):
+    with pytest.raises(SystemExit):
+        main([CELL, "pairs", "--charge", charge, "--corner", TT, "--work", str(tmp_path)])
+    assert "the charge of a strike must be above 0 fC" in capsys.readouterr().err
+
+
+def test_charge_is_for_the_pair_table_only(capsys, tmp_path):
+    with pytest.raises(SystemExit):
+        main([CELL, "quiet", "--charge", "1000", "--corner", TT, "--work", str(tmp_path)])
+    assert "--charge sets the charge of the pair table only" in capsys.readouterr().err
+
+
 def test_pair_nets_must_be_nets_of_the_cell(capsys, tmp_path):
     fails(capsys, ["dice_half_clock", "pairs", "--like", CELL, "--netlist", str(CASES / "dice_half_clock.cdl"),
                    "--corner", TT, "--work", str(tmp_path), "--out", str(tmp_path / "pairs.md")],
@@ -562,12 +593,14 @@ def test_quiet_bench_within_its_budget(cell_netlist):
     assert spent <= QUIET_BUDGET, f"quiet bench of {CELL}: {spent:.0f} device-ns over {QUIET_BUDGET}"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss seu:pairs_budget: the pair table strikes 28 pairs of storage "
-                   "and data nets, where the plan counted 14, and comes to about 21,600 device-ns at both corners")
+@pytest.mark.xfail(strict=True, reason="listed miss seu:pairs_budget: the pair tables strike 28 pairs of storage "
+                   "and data nets at 100 fC and at 1 pC, where the plan counted 14 pairs at one charge, and come to "
+                   "about 43,200 device-ns at both corners")
 def test_pair_table_within_its_budget(cell_netlist):
     corners = seu.pick_corners(seu.LIMITS, [])
-    spent = seu.pairs_device_ns(cell_netlist, seu.CELLS[CELL], corners)
-    assert spent <= PAIRS_BUDGET, f"pair table of {CELL}: {spent:.0f} device-ns over {PAIRS_BUDGET}"
+    spent = sum(seu.pairs_device_ns(cell_netlist, seu.CELLS[CELL], corners, charge_fc=charge)
+                for charge in (seu.PAIR_CHARGE, 1000))
+    assert spent <= PAIRS_BUDGET, f"pair tables of {CELL}: {spent:.0f} device-ns over {PAIRS_BUDGET}"
 
 
 def test_budget_counts_every_deck():

@@ -7,6 +7,7 @@ from esthold.seu import bench as seu
 from esthold.seu import table
 
 PAIR_TABLE = "doc/seu/{cell}_pairs.md"
+OTHER_CHARGE_TABLE = "doc/seu/{cell}_{charge:g}fc_pairs.md"
 
 
 def relative(path):
@@ -80,7 +81,7 @@ def run_pairs(arguments):
     verdicts, corners, device_ns, netlist_path = {}, [], 0, None
     for bench in benches(arguments, default):
         nets = seu.pair_nets(bench.spec, bench.netlist, arguments.nets)
-        found, spent = seu.pairs(bench, nets)
+        found, spent = seu.pairs(bench, nets, arguments.charge)
         for pair, outcomes in found.items():
             for (state, drains), upset in outcomes.items():
                 verdicts.setdefault(pair, {})[(state, drains, bench.corner.name)] = upset
@@ -90,9 +91,12 @@ def run_pairs(arguments):
     command = f"python3 -m esthold.seu {arguments.cell} pairs"
     if arguments.nets:
         command += " --nets " + " ".join(arguments.nets)
+    if arguments.charge != seu.PAIR_CHARGE:
+        command += f" --charge {arguments.charge:g}"
     timing = {"gate_fall": seu.GATE_FALL, "d_change": seu.D_CHANGE, "strike": seu.PAIR_STRIKE, "judge": seu.JUDGE}
-    text = table.render(arguments.cell, command, relative(netlist_path), corners, seu.PAIR_CHARGE, timing, verdicts)
-    out = Path(arguments.out or seu.ROOT / PAIR_TABLE.format(cell=arguments.cell))
+    text = table.render(arguments.cell, command, relative(netlist_path), corners, arguments.charge, timing, verdicts)
+    default = PAIR_TABLE if arguments.charge == seu.PAIR_CHARGE else OTHER_CHARGE_TABLE
+    out = Path(arguments.out or seu.ROOT / default.format(cell=arguments.cell, charge=arguments.charge))
     table.write_atomically(out, text)
     groups = table.groups_of(verdicts)
     print(f"wrote {relative(out)}: {len(verdicts)} pairs, {len(groups)} of them upset the latch")
@@ -111,9 +115,15 @@ def main(argv=None):
     parser.add_argument("--work", help="the folder for decks and logs")
     parser.add_argument("--out", help="the pair table to write")
     parser.add_argument("--nets", nargs="+", help="strike pairs of these nets only")
+    parser.add_argument("--charge", type=float, default=seu.PAIR_CHARGE,
+                        help=f"charge of each strike of the pair table in fC (default {seu.PAIR_CHARGE})")
     arguments = parser.parse_args(argv)
     if arguments.nets and arguments.bench != "pairs":
         parser.error("--nets chooses the nets of the pair table only")
+    if arguments.charge != seu.PAIR_CHARGE and arguments.bench != "pairs":
+        parser.error("--charge sets the charge of the pair table only")
+    if not arguments.charge > 0:
+        parser.error(f"--charge {arguments.charge:g}: the charge of a strike must be above 0 fC")
     try:
         if arguments.bench == "quiet":
             run_quiet(arguments)

@@ -336,14 +336,14 @@ def quiet_plan(nets):
     return decks
 
 
-def pair_plan(nets):
+def pair_plan(nets, charge_fc=PAIR_CHARGE):
     pairs = [(first, second) for index, first in enumerate(nets) for second in nets[index + 1:]]
     struck = [(pair, value, drains) for pair in pairs for value in (0, 1) for drains in ("nn", "np", "pn", "pp")]
     decks = []
     for deck_index, chunk in enumerate(split(struck, STRUCK_PER_DECK)):
         deck = Deck(f"pairs_{deck_index}", PAIR_STRIKE - LEAD, JUDGE, PAIR_STRIKE, [fault_free(0), fault_free(1)])
         for pair, value, drains in chunk:
-            strikes = tuple(Strike(net, drain, PAIR_CHARGE) for net, drain in zip(pair, drains))
+            strikes = tuple(Strike(net, drain, charge_fc) for net, drain in zip(pair, drains))
             deck.instances.append(Instance(f"s{len(deck.instances)}", value, strikes, (pair, value, drains)))
         decks.append(deck)
     return pairs, decks
@@ -686,9 +686,9 @@ def pair_nets(spec, netlist, chosen=None):
     return nets
 
 
-def pairs(bench, nets):
+def pairs(bench, nets, charge_fc=PAIR_CHARGE):
     """{(first, second): {(stored Q, drains): upset}} and device-ns of the pair table at one corner."""
-    pair_list, decks = pair_plan(nets)
+    pair_list, decks = pair_plan(nets, charge_fc)
     states = bench.settle((PAIR_STRIKE,))
     results = bench.run(decks, states, q_vectors)
     vdd = bench.corner.vdd
@@ -698,6 +698,6 @@ def pairs(bench, nets):
     return verdicts, plan_device_ns([full_run_deck(), *decks], bench.netlist.transistors)
 
 
-def pairs_device_ns(netlist, spec, corners, chosen=None):
-    _, decks = pair_plan(pair_nets(spec, netlist, chosen))
+def pairs_device_ns(netlist, spec, corners, chosen=None, charge_fc=PAIR_CHARGE):
+    _, decks = pair_plan(pair_nets(spec, netlist, chosen), charge_fc)
     return len(corners) * plan_device_ns([full_run_deck(), *decks], netlist.transistors)

@@ -101,9 +101,15 @@ def groups_of(pairs):
     return groups
 
 
-def read_groups(path):
-    """The groups that a pair table sets, as the cell modules write them."""
-    return groups_of(read_pairs(path))
+def read_groups(*paths):
+    """The groups that pair tables set together, as the cell modules write them. A pair that upsets the latch
+    in any table is a group, with every drain combination that upsets it in any of them."""
+    groups = {}
+    for path in paths:
+        for name, group in groups_of(read_pairs(path)).items():
+            drains = groups.setdefault(name, {"members": group["members"], "drains": []})["drains"]
+            drains[:] = sorted(set(drains) | set(group["drains"]))
+    return groups
 
 
 # WRITING

@@ -12,9 +12,9 @@ On a fresh machine, from the root of the checkout:
     make test
 
 - `make` sets up both venvs, builds the netlist, plan, layout and LEF of every cell in `cells/cells.txt` and prints one line per cell with the CDL, GDS and LEF it built. The plan step prints each cell's width, the Metal2 tracks it blocks and the least access count of each pin.
-- `make pairs` writes the two-node strike table of the DICE latch into `build/seu/`, from the schematic at both corners, as `doc/seu/benches.md` describes.
-- `make test` builds the same and the pair table, runs the unit tests and then `signoff run signoff/esthold.toml`, whole.
-- `make views` copies the built CDL, LEF and pair table into `cdl/`, `lef/` and `doc/seu/`, the committed views. Sign-off compares them with a fresh build.
+- `make pairs` writes the two-node strike tables of the DICE latch at 100 fC and 1 pC into `build/seu/`, from the schematic at both corners, as `doc/seu/benches.md` describes.
+- `make test` builds the same and the pair tables, runs the unit tests and then `signoff run signoff/esthold.toml`, whole.
+- `make views` copies the built CDL, LEF and pair tables into `cdl/`, `lef/` and `doc/seu/`, the committed views. Sign-off compares them with a fresh build.
 - `make clean` removes `build/`.
 
 `.ci/run` installs the Debian packages it needs, checks that the tools below are on the machine and then calls `make test`. It prints the minutes each stage took and the open list.
@@ -39,7 +39,7 @@ No release is cut while `signoff/pending` holds a row.
 |---|---|---|
 | `esthold_celem2_1` | dual-input inverting C-element with weak keeper, sized in `doc/sizing/celem2_keeper.md`, 4.80 um wide | CDL, GDS, LEF with antenna areas |
 | `esthold_maj3_1` | three-input majority voter, Y = AB + BC + CA, 4.80 um wide | CDL, GDS, LEF with antenna areas |
-| `esthold_dicelat_1` | DICE latch, transparent while GATE is high, pins as `sg13g2_dlhq_1`, 22 transistors, 12.96 um wide | CDL, GDS, LEF with antenna areas, pair table, quiet bench on the extracted netlist |
+| `esthold_dicelat_1` | DICE latch, transparent while GATE is high, pins as `sg13g2_dlhq_1`, 22 transistors, 13.92 um wide | CDL, GDS, LEF with antenna areas, pair tables, quiet bench on the extracted netlist |
 
 The other cells, their Liberty, Verilog and datasheets, the decks, the upset benches and the routed block are rows in `signoff/pending`.
 

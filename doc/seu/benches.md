@@ -34,13 +34,13 @@ The bench stops with an error when the fault-free cell has not settled by a stri
 | Bench | Netlist | Strikes | Figures |
 |---|---|---|---|
 | `quiet` | the netlist of `signoff extract`, or the schematic until the cell is drawn, or `--netlist` | every net except the supplies and the inputs, both drain types, both stored values, 10, 30 and 100 fC, both strike times | `quiet_errors`, `device_ns`, one `miss:` line per wrong output |
-| `pairs` | the schematic CDL at both corners of the limits file | every pair drawn from the storage nodes, the clock nets and the data nets that the cell has, both stored values, the four drain-type combinations, 100 fC | the table in `doc/seu/CELL_pairs.md`, `device_ns` |
+| `pairs` | the schematic CDL at both corners of the limits file | every pair drawn from the storage nodes, the clock nets and the data nets that the cell has, both stored values, the four drain-type combinations, 100 fC, or the charge of `--charge` | the table in `doc/seu/CELL_pairs.md`, or `doc/seu/CELL_1000fc_pairs.md` for 1 pC, `device_ns` |
 
 Inside `signoff run` the quiet bench is the `[[bench]]` `seu_dicelat` and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner from `signoff`. The netlist is the one `signoff extract` writes from the layout. Outside `signoff`, the corner comes by name from `signoff/esthold.limits.toml`.
 
 ## Results of esthold_dicelat_1
 
-The pair table sets the cell's groups. Its generator writes it, and `make test` writes it again into `build/seu/` for `[[rebuilt]]` to compare. The latch has no clock net inside, since each access is one NMOS on GATE, so the pairs are drawn from the four storage nodes and the four data nets. Of 28 pairs, 14 upset the latch at some stored value and corner. No storage node upsets together with its own data net, and no two data nets upset it together, so the nets of one node may sit together.
+The pair tables at 100 fC and at 1 pC set the cell's groups together, since two data pairs upset the latch only from 140 fC on (design review finding 29). Their generator writes them, and `make test` writes them again into `build/seu/` for `[[rebuilt]]` to compare. The latch has no clock net inside, since each access is one NMOS on GATE, so the pairs are drawn from the four storage nodes and the four data nets. Of 28 pairs, 14 upset the latch at some stored value and corner at 100 fC, and 16 at 1 pC: the 14 and {data_b1, data_b3} and {data2, data4}, both with NMOS drains. Every upsetting case of the 100 fC table upsets at 1 pC too. No storage node upsets together with its own data net, so the nets of one node may sit together.
 
 The cell module reads its groups from the committed table. When the circuit changes its nets, we write the table once from a CDL built with an empty group list, then build the cell again.
 
@@ -50,11 +50,12 @@ Figures of runs made on 2026-12-22 and 2026-12-23 with `python3 -m esthold.seu e
 |---|---|---|---|
 | quiet bench, schematic | 0 | 0 | 13,746 |
 | quiet bench in `signoff run`, extracted netlist of the 13.92 um layout | 0 | 0 | 13,746 |
-| pair table, schematic | 12 pairs upset | 14 pairs upset | 21,595 |
+| pair table at 100 fC, schematic | 12 pairs upset | 14 pairs upset | 21,595 |
+| pair table at 1 pC, schematic | 16 pairs upset | 16 pairs upset | 21,595 |
 
 A first route of the latch at 12.96 um, not committed since its Metal1 broke M1_e, gave 1 quiet error on its extracted netlist at slow_1p08V_125C: net x1, NMOS drain, stored value 0, 100 fC, at the later strike. x1 also drives the output inverter, so its recovery after the later strike ends close to the judging point. The committed layout gives 0 at both corners, but this margin is thin, and any change of the layout must run the bench again.
 
-The plan's budget is 17,000 device-ns for the quiet bench and 7,000 for the pair table. The quiet bench is within it. The pair table is over, since it strikes 28 pairs where the plan counted 14. The overrun is the row `seu:pairs_budget` of `signoff/pending` and a strict xfail in `tests/test_seu.py`.
+The plan's budget is 17,000 device-ns for the quiet bench and 7,000 for the pair table. The quiet bench is within it. The pair tables are over, at 43,190 device-ns together, since they strike 28 pairs at two charges where the plan counted 14 pairs at one. The overrun is the row `seu:pairs_budget` of `signoff/pending` and a strict xfail in `tests/test_seu.py`.
 
 ## Cases
 
