@@ -63,20 +63,30 @@ def deck(cdl, corner):
     return "\n".join(lines)
 
 
-def simulate(work, cdl_path, corner):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
+def cell_text(cdl_path):
     if not cdl_path.exists():
         pytest.fail(f"{cdl_path.relative_to(ROOT)} is missing; run make netlists")
+    return cdl_path.read_text()
+
+
+def ngspice(work, name, text):
+    """Run one deck in batch mode with one thread and the kit's models, and give back its log."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
     work.mkdir(parents=True, exist_ok=True)
-    (work / "latch.cir").write_text(deck(cdl_path.read_text(), corner))
+    (work / f"{name}.cir").write_text(text)
     spiceinit = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (work / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
     environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "latch.cir", "-o", "latch.log"], cwd=work, env=environment,
+    run = subprocess.run(["ngspice", "-b", f"{name}.cir", "-o", f"{name}.log"], cwd=work, env=environment,
                          capture_output=True, text=True)
-    log = (work / "latch.log").read_text() if (work / "latch.log").exists() else ""
+    log = (work / f"{name}.log").read_text() if (work / f"{name}.log").exists() else ""
     assert run.returncode == 0, f"ngspice failed in {work}: {run.stderr[-2000:]}{log[-2000:]}"
+    return log
+
+
+def simulate(work, cdl_path, corner):
+    log = ngspice(work, "latch", deck(cell_text(cdl_path), corner))
     values = {match.group(1): float(match.group(2))
               for match in re.finditer(r"^(q\d_\d+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
     expected = [f"q{index}_{check}" for index in range(len(EDGES)) for check in range(len(CHECKS))]
@@ -147,18 +157,8 @@ def edge_deck(cdl, corner):
 
 
 def edge_upsets(work, cdl_path, corner):
-    if not cdl_path.exists():
-        pytest.fail(f"{cdl_path.relative_to(ROOT)} is missing; run make netlists")
-    text, cases = edge_deck(cdl_path.read_text(), corner)
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "edge.cir").write_text(text)
-    spiceinit = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (work / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "edge.cir", "-o", "edge.log"], cwd=work, env=environment,
-                         capture_output=True, text=True)
-    log = (work / "edge.log").read_text() if (work / "edge.log").exists() else ""
-    assert run.returncode == 0, f"ngspice failed in {work}: {run.stderr[-2000:]}{log[-2000:]}"
+    text, cases = edge_deck(cell_text(cdl_path), corner)
+    log = ngspice(work, "edge", text)
     values = {int(match.group(1)): float(match.group(2))
               for match in re.finditer(r"^q(\d+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)}
     missing = [index for index in range(len(cases)) if index not in values]
