@@ -228,7 +228,7 @@ def DiceCore(params: DiceParams) -> h.Module:
 
         # ACCESS
         # Each access NMOS takes the cell's gate input, which has no drain inside the cell to collect
-        # charge, so no inner net opens an access. The two nodes written low pull their neighbours up
+        # charge, so no inner net opens two accesses. The two nodes written low pull their neighbours up
         # through the loop PMOS, so the NMOS alone write both values.
         # Each node has a data net of its own, since a strike drives a net past the rail and opens the
         # access device whose source it is.

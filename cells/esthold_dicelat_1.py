@@ -22,7 +22,7 @@ OUT = InvParams(wn=OUT_WN, wp=OUT_WP, ln=L, lp=L)
 # DICE latch, reference [11] of "A Low Power-Consumption Triple-Node-Upset-Tolerant Latch Design",
 # transparent while GATE is high.
 # Each storage node's access is one NMOS on GATE, an input, with a data net of its own, so that no
-# inner net opens an access and no data net feeds two of them.
+# inner net opens the access of two nodes. A data net struck below VSS opens its own node's access only.
 @h.module
 class esthold_dicelat_1:
     Q = h.Output()

@@ -29,8 +29,9 @@ def planned(tmp_path_factory):
     made = subprocess.run([str(HDL21_PYTHON), "-m", "cells.netlist", LATCH, "--out", str(folder)],
                           cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert made.returncode == 0, made.stderr
-    # The four plans run side by side, one process each. The cases that do not route try the first
-    # CASE_ROOM_STEPS widening steps only, since each failed step costs up to a minute in CI.
+    # The four plans run side by side, one process each. The three planning cases try the first
+    # CASE_ROOM_STEPS widening steps only, since each failed step of the flip-flop cases costs up to a
+    # minute in CI.
     runs = {name: subprocess.Popen([sys.executable, "-m", "layout.plan", str(folder / "stick" / f"{name}.json"),
                                     "--out", str(folder / "plan" / f"{name}.json"),
                                     *(["--room-steps", str(CASE_ROOM_STEPS)] if name in NAMES else [])],
