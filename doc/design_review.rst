@@ -215,3 +215,43 @@ The second change of issue 7 writes each node of the DICE latch through one NMOS
      - minor
      - No net inside the cell opens the access of two nodes, and a data net opens only its own node's. The plan's text and budget rows are counted again for the drawn cell.
      - This table and ``doc/seu/benches.md`` state the rule so. The plan is not ours to edit here. Open, row ``review:31``.
+
+Fifth round
+-----------
+
+The shared review's third round read the plan after the DICE latch was drawn, with about 60 schematic decks of a 26-transistor latch of the reviewer's own. Its findings keep the shared numbers 32 to 36.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test and state
+   * - 32
+     - In hold every access gate is at 0 V, so a data net pulled up cannot reach its node. From 0.5 to 0.3 ns before GATE falls at ss, {data_b1 p, x3 p} upsets the latch through the open access, and so do 11 more pairs with a data net pulled up. None of them upsets in hold at 100 fC or 1 pC, so EH.GS would pass those drains side by side.
+     - serious
+     - Each node's data net and the inner nets of its data inverters join that node's member in every group the node is in, pairing any drain type. A pair table over the last 1.0 ns before GATE falls, with D at both values, confirms it.
+     - A unit test reads the members from the built stick JSON, and the closing-window pair table in ``make study`` lists no upsetting pair outside a group, with the latch redrawn with a data inverter per node. Open, row ``review:32``.
+   * - 33
+     - 62 of the kit's 83 cells with gates have poly leaving the gate stripe within 0.18 um of their active, so EH.GATE over the whole routed block would stop on the kit's own cells.
+     - serious
+     - On the block EH.GATE runs per Esthold instance, as the other rules do. The rule is worded so that a contact pad widening the stripe on both sides is no bend, while a jog or a horizontal run within Gat_c of an active is.
+     - The EH.GATE cases hold a symmetric pad that passes and a jog 0.17 um from an active that fails (``tests/test_decks_geometry.py``). The block check on a copy holding ``sg13g2_nand2_1`` waits for the routed block. Open for the block, row ``review:33``.
+   * - 34
+     - The binding bench rows add up to 779,000 device-ns, the DICE rows counted too few nets and devices, and the whole-cycle rows ran at both corners. At 3 ms per device-ns on 2 cores the benches take about 32 minutes against 8.
+     - serious
+     - The whole-cycle rows run at tt on 100 pairs, the DICE rows are counted again, and benches and the characteriser drop the step limit with a breakpoint at each strike. The benches get 12 minutes of the stage table.
+     - Each bench prints its device-ns against the per-figure table, a 2-core ``.ci/run`` prints its stage minutes, and a test shows the same outcomes with and without the step limit on the bench's own cases. Open, row ``review:34``.
+   * - 35
+     - A 100 fC strike on Q itself leaves Q wrong for 375 to 395 ps at ss, fought only by the output driver, so the glitch row could not be met by either remedy the plan named.
+     - minor
+     - ``q_glitch_ps`` reads strikes on storage and data nets, and a strike on Q is reported apart as ``q_set_ps``.
+     - The sizing note of the latch gives both figures at both corners, with the latch's edge and glitch figures. Open, row ``review:35``.
+   * - 36
+     - With D opposite, a data net at 1 sits beside a node at 0, so no strike on it opens the access. With D equal and the latch holding 0, a 100 fC strike on data_b1 pulls x1 down and Q is wrong for 220 ps at ss.
+     - minor
+     - The data nets are struck with D at both values, 48 more instance runs a corner.
+     - The quiet bench's instance count and its cases with D equal in the unit tests, with the latch's edge and glitch figures. Open, row ``review:36``.
