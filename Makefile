@@ -18,11 +18,15 @@ STICK := $(CELLS:%=build/stick/%.json)
 PLAN := $(CELLS:%=build/plan/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+FINDINGS := $(CELLS:%=build/esthold/%/findings.txt)
 ESTHOLD_SOURCES := $(wildcard esthold/*.py esthold/*/*.py)
+PLAN_SOURCES := esthold/access.py esthold/files.py esthold/rules.py esthold/tracks.py
+SEU_SOURCES := $(wildcard esthold/seu/*.py)
+DECK_SOURCES := $(wildcard esthold/decks/*.drc)
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all venvs netlists plans sticks lefs planning pairs views unit test clean
+.PHONY: all venvs netlists plans sticks lefs decks planning pairs views unit test clean
 
 # VENVS
 venvs: $(HDL21_STAMP) $(VENV_STAMP)
@@ -53,18 +57,18 @@ build/cdl/esthold_dicelat_1.cdl build/stick/esthold_dicelat_1.json: doc/seu/esth
 PAIR_TABLES := build/seu/esthold_dicelat_1_pairs.md build/seu/esthold_dicelat_1_1000fc_pairs.md
 pairs: $(PAIR_TABLES)
 
-build/seu/%_pairs.md: build/cdl/%.cdl $(ESTHOLD_SOURCES) signoff/esthold.limits.toml $(VENV_STAMP)
+build/seu/%_pairs.md: build/cdl/%.cdl $(SEU_SOURCES) signoff/esthold.limits.toml $(VENV_STAMP)
 	mkdir -p build/seu
 	$(VENV)/bin/python -m esthold.seu $* pairs --netlist $< --out $@
 
-build/seu/%_1000fc_pairs.md: build/cdl/%.cdl $(ESTHOLD_SOURCES) signoff/esthold.limits.toml $(VENV_STAMP)
+build/seu/%_1000fc_pairs.md: build/cdl/%.cdl $(SEU_SOURCES) signoff/esthold.limits.toml $(VENV_STAMP)
 	mkdir -p build/seu
 	$(VENV)/bin/python -m esthold.seu $* pairs --charge 1000 --netlist $< --out $@
 
 # PLAN
 plans: $(PLAN)
 
-build/plan/%.json: build/stick/%.json layout/plan.py $(ESTHOLD_SOURCES) $(VENV_STAMP)
+build/plan/%.json: build/stick/%.json layout/plan.py $(PLAN_SOURCES) $(VENV_STAMP)
 	mkdir -p build/plan
 	$(VENV)/bin/python -m layout.plan $< --out $@
 
@@ -83,10 +87,18 @@ build/lef/%.lef: build/gds/%.gds build/stick/%.json build/plan/%.json $(ESTHOLD_
 	mkdir -p build/lef
 	$(VENV)/bin/esthold lef $< --cell $* --stick build/stick/$*.json --plan build/plan/$*.json --out $@
 
+# DECKS
+# esthold check exits non-zero on any finding, so a cell with one stops the build here.
+decks: $(FINDINGS)
+
+build/esthold/%/findings.txt: build/gds/%.gds build/cdl/%.cdl build/stick/%.json $(ESTHOLD_SOURCES) $(DECK_SOURCES) $(VENV_STAMP)
+	$(VENV)/bin/esthold check $* --out build/esthold
+
 # ALL CELLS
-all: venvs $(CDL) $(GDS) $(LEF)
+all: venvs $(CDL) $(GDS) $(LEF) $(FINDINGS)
 	@for cell in $(CELLS); do \
 	  echo "built $$cell: build/cdl/$$cell.cdl build/gds/$$cell.gds build/lef/$$cell.lef"; \
+	  sed "s/^/decks: /" build/esthold/$$cell/findings.txt; \
 	done
 
 # COMMITTED VIEWS

@@ -19,7 +19,7 @@ First round
      - EH.GS could not pair complement nodes of copy A with those of copy B, so two copies flipped by one strike passed.
      - serious
      - A group is a list of members and only nets of different members are paired, with one member per copy derived from ``copies``.
-     - EH.GS case layouts and the clean DMR and TMR cells, with the EH.GS deck and the DMR cell. Open.
+     - EH.GS case layouts and the clean DMR and TMR cells. Done for the cases in issue 8: in ``tests/test_decks_nets.py`` a_sb and b_sb 0.51 um apart and a_m 1.50 um from b_s give EH.GS lines naming them, and two nets of one copy side by side give none. The clean DMR and TMR cells wait for those cells. Open, row ``esthold_dmrff_1:cell``.
    * - 2
      - A strike 0.30 ns after a data edge at the slow corner closed the DMR latch on the old value and counted as a quiet error.
      - serious
@@ -44,12 +44,12 @@ First round
      - The EH.PIN verdict depended on where the cell met the Metal2 track grid.
      - serious
      - EH.PIN judges every placement class and our pins are wide enough for all of them.
-     - Narrow pin case, every Esthold cell and the kit's inverter count, with the EH.PIN deck. Open.
+     - Narrow pin case, every Esthold cell and the kit's inverter count. Done in issue 8 with the EH.PIN deck (``tests/test_decks_pins.py``): a pin 0.25 um wide misses 192 of 224 classes and names the first, N x 1 y 0, the three built cells reach every class, and the kit's ``sg13g2_inv_1`` reaches 12 classes with A and 32 with Y.
    * - 7
      - EH.GR flagged correct PMOS diffusion near the VDD tap strip because the ring was grown and not shrunk.
      - minor
      - The tap region is closed before its holes are taken.
-     - Gap and spacing cases, with the EH.GR deck. Open.
+     - Gap and spacing cases. Done in issue 8 with the EH.GR deck (``tests/test_decks_ring.py``): a 0.60 um gap passes and a 0.61 um gap fails, both in a rail tap strip and at the NWell edge, and PMOS diffusion 0.235 um from the VDD tap strip passes.
    * - 8
      - One fault entry could not fail both ``dmr_quiet_errors`` and ``dmr_margin``.
      - minor
@@ -89,7 +89,7 @@ Findings 11 to 15 are the five cases of issue 4 in order. The others come from r
      - Two neighbouring DICE nodes struck through drains of opposite type both lose their drive, and the other two nodes then settle in the wrong state. Only {x1, x3} and {x2, x4} were grouped.
      - serious
      - A group names the drain types it pairs, and the DICE groups come from a two-node strike table. Our loop fails only for the PMOS drain of x(i) with the NMOS drain of x(i+1), so the four neighbouring groups are directed.
-     - Pair table at both corners and EH.GS on a case with a directed pair 1.50 um apart. The pair table of ``esthold_dicelat_1`` finds the four directed neighbouring pairs at both corners and sets the groups (``doc/seu/esthold_dicelat_1_pairs.md``). The EH.GS case waits for the decks, row ``review:12``.
+     - Pair table at both corners and EH.GS on a case with a directed pair 1.50 um apart. The pair table of ``esthold_dicelat_1`` finds the four directed neighbouring pairs at both corners and sets the groups (``doc/seu/esthold_dicelat_1_pairs.md``). In issue 8 EH.GS flags a directed pair {x1 p, x2 n} 1.50 um apart and leaves the reverse direction at 1.50 um unflagged (``tests/test_decks_nets.py``). Done.
    * - 13
      - The quiet bench struck storage nets only and left D undefined, so a strike on a clock net that opens two nodes never showed. Both strike times could also fall in one clock phase.
      - serious
@@ -114,7 +114,7 @@ Findings 11 to 15 are the five cases of issue 4 in order. The others come from r
      - The flow routes Metal2 at an x pitch of 0.42 um and Metal1 at a y pitch of 0.48 um, not at the tech LEF's pitches. A pad placed for the site grid met a track at 1 of 7 x offsets, and y was never tested.
      - serious
      - The planner and EH.PIN read the platform's tracks. Every pin holds an on-track via at all 7 x and 8 y offsets in every orientation.
-     - A 0.25 um case pin fails the access count and names its class (``tests/test_access.py``), and the planner stops a cell whose pin misses a class. Both built cells reach every class. Done in issue 6 for the planner, while the deck stays on row ``decks:EH.PIN``.
+     - A 0.25 um case pin fails the access count and names its class (``tests/test_access.py``), and the planner stops a cell whose pin misses a class. Both built cells reach every class. Done in issue 6 for the planner and in issue 8 for the EH.PIN deck, whose 0.25 um case pin names its class and whose least count per pin equals the planner's on every built cell.
    * - 18
      - A 100 fC strike on the clock net of one DICE half overcomes the device that holds it and opens the access of x1 and x2 together. The latch then settles in the wrong state.
      - serious
@@ -129,7 +129,7 @@ Findings 11 to 15 are the five cases of issue 4 in order. The others come from r
      - With one tap column on each side of the shared logic only, the outer side of each DMR copy had no tap column and its ring could not close. The cell of about 90 transistors comes to about 158 um2 with gaps and taps, over its 140 um2 goal.
      - serious
      - The columns run tap, copy A, tap, shared logic, tap, copy B, tap. The shared logic fills the member gaps where no drain diffusion needs the spacing, and the planning test holds the real width.
-     - EH.GR passes on the clean DMR cell and fails with one tap column removed, and the ``goals`` check, with the DMR cell and EH.GR. Open, row ``review:20``.
+     - EH.GR passes on the clean DMR cell and fails with one tap column removed, and the ``goals`` check. In issue 8 EH.GR fails its own case with one tap column removed. The planner's tap column leaves 0.89 um at the NWell edge, over the 0.60 um that EH.GR closes (row ``plan:tap_column_gap``). The DMR cell is not built. Open, row ``review:20``.
    * - 21
      - Striking every net came to about 157,000 device-ns a corner for the DMR cell alone and about 1.9 million for all benches, against a budget of 450,000.
      - serious

@@ -2,9 +2,7 @@ import argparse
 import heapq
 import json
 import math
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +12,7 @@ if str(ROOT) not in sys.path:
 from esthold import access as pin_access  # noqa: E402
 from esthold import rules as kit_rules  # noqa: E402
 from esthold import tracks as kit_tracks  # noqa: E402
+from esthold.files import write_atomic  # noqa: E402
 
 # Lengths are integer nanometres inside the planner and microns in its JSON.
 
@@ -1602,18 +1601,6 @@ def summary(result):
             lines.append(f"plan: {name} group {group} least {value['distance']:.2f} um "
                          f"{value['pair'][0]} {value['pair'][1]} against 2.00 um")
     return lines
-
-
-def write_atomic(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 if __name__ == "__main__":

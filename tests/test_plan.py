@@ -269,6 +269,21 @@ def test_tap_column_between_two_inverters_plans():
     assert all(taps.values())
 
 
+# EH.GR closes the tap region by half of its 0.60 um allowed gap, so the two halves of a tap column
+# must meet within 0.60 um at the NWell edge.
+@pytest.mark.xfail(strict=True, reason="row plan:tap_column_gap: the tap column's ptap ends at 1.36 um and "
+                   "its ntap starts at 2.25 um, a gap of 0.89 um, since its contacts sit on every second row")
+def test_tap_column_halves_meet_within_the_ring_gap():
+    stick = load("two_inverters")
+    stick["columns"].insert(1, copy.deepcopy(TAP))
+    result = plan.plan(stick)
+    halves = [a for a in result["activ"] if a[1] <= 0 or a[3] >= result["height"]]
+    halves = [a for a in halves if a[2] - a[0] < result["width"]]
+    assert len(halves) == 2
+    low, high = sorted(halves, key=lambda a: a[1])
+    assert high[1] - low[3] <= 0.60
+
+
 # GROUP DISTANCES
 def diffusion(side, net, x):
     return dict(side=side, net=net, rects=[(x, 550, x + 340, 1290)])

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from esthold import files
 from esthold.layers import LAYERS
 from layout import plan
 
@@ -45,7 +46,7 @@ def planned(tmp_path_factory):
     folder = tmp_path_factory.mktemp("stick")
     result = plan.plan(json.loads((CASES / "two_inverters.json").read_text()))
     path = folder / "two_inverters.json"
-    plan.write_atomic(path, json.dumps(result, indent=1) + "\n")
+    files.write_atomic(path, json.dumps(result, indent=1) + "\n")
     return path, result
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from esthold.seu import bench as seu
 from esthold.seu import table
+from esthold.files import write_atomic
 
 PAIR_TABLE = "doc/seu/{cell}_pairs.md"
 OTHER_CHARGE_TABLE = "doc/seu/{cell}_{charge:g}fc_pairs.md"
@@ -97,7 +98,7 @@ def run_pairs(arguments):
     text = table.render(arguments.cell, command, relative(netlist_path), corners, arguments.charge, timing, verdicts)
     default = PAIR_TABLE if arguments.charge == seu.PAIR_CHARGE else OTHER_CHARGE_TABLE
     out = Path(arguments.out or seu.ROOT / default.format(cell=arguments.cell, charge=arguments.charge))
-    table.write_atomically(out, text)
+    write_atomic(out, text)
     groups = table.groups_of(verdicts)
     print(f"wrote {relative(out)}: {len(verdicts)} pairs, {len(groups)} of them upset the latch")
     print(f"device_ns = {round(device_ns)}")

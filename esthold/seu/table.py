@@ -1,5 +1,3 @@
-import os
-import tempfile
 from pathlib import Path
 
 COMBINATIONS = ("nn", "np", "pn", "pp")
@@ -164,12 +162,3 @@ def render(cell, command, netlist, corners, charge_fc, timing, pairs):
                 words = ["upset" if verdicts[(state, drains, corner)] else "held" for corner in corners]
                 lines.append(f"| {first} {second} | {state} | {drains} | " + " | ".join(words) + " |")
     return "\n".join(lines) + "\n"
-
-
-def write_atomically(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.replace(temporary, path)

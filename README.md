@@ -11,7 +11,7 @@ On a fresh machine, from the root of the checkout:
     make
     make test
 
-- `make` sets up both venvs, builds the netlist, plan, layout and LEF of every cell in `cells/cells.txt` and prints one line per cell with the CDL, GDS and LEF it built. The plan step prints each cell's width, the Metal2 tracks it blocks and the least access count of each pin.
+- `make` sets up both venvs, builds the netlist, plan, layout and LEF of every cell in `cells/cells.txt`, runs the Esthold decks on each (`esthold check`) and prints one line per cell with the CDL, GDS and LEF it built, followed by the decks' findings and summary. The plan step prints each cell's width, the Metal2 tracks it blocks and the least access count of each pin. A finding of the decks stops `make`, and so `make test`.
 - `make pairs` writes the two-node strike tables of the DICE latch at 100 fC and 1 pC into `build/seu/`, from the schematic at both corners, as `doc/seu/benches.md` describes.
 - `make test` builds the same and the pair tables, runs the unit tests and then `signoff run signoff/esthold.toml`, whole.
 - `make views` copies the built CDL, LEF and pair tables into `cdl/`, `lef/` and `doc/seu/`, the committed views. Sign-off compares them with a fresh build.
@@ -41,7 +41,11 @@ No release is cut while `signoff/pending` holds a row.
 | `esthold_maj3_1` | three-input majority voter, Y = AB + BC + CA, 4.80 um wide | CDL, GDS, LEF with antenna areas |
 | `esthold_dicelat_1` | DICE latch, transparent while GATE is high, pins as `sg13g2_dlhq_1`, 22 transistors, 13.92 um wide | CDL, GDS, LEF with antenna areas, pair tables, quiet bench on the extracted netlist |
 
-The other cells, their Liberty, Verilog and datasheets, the decks, the upset benches and the routed block are rows in `signoff/pending`.
+The other cells, their Liberty, Verilog and datasheets, the upset benches and the routed block are rows in `signoff/pending`.
+
+## Decks
+
+`esthold check CELL` (or `--all`) runs the seven Esthold rules on a cell's GDS with its CDL and stick JSON: EH.GS, EH.GR, EH.TAP, EH.GATE, EH.ROW, EH.PIN and EH.NET. It writes `build/esthold/CELL/findings.txt` and a KLayout marker database `build/esthold/CELL/CELL.lyrdb`. `doc/decks.md` describes the rules, their cases, the kit cells measured as a yardstick and the planted faults.
 
 ## Netlist stack
 
@@ -55,7 +59,7 @@ These are on the machine and not part of the project.
 
 | Tool | Used for |
 |---|---|
-| KLayout with the kit's `SG13_dev` PCells | stick step, LEF abstract, decks |
+| KLayout with the kit's `SG13_dev` PCells | stick step, LEF abstract, decks (its Python module and `klayout -b` for the Ruby DRC decks) |
 | ngspice | simulation, through `signoff` and in our upset benches (`esthold/seu/`) |
 | Magic | extraction, through `signoff` |
 | Netgen | LVS, through `signoff` |
@@ -68,7 +72,7 @@ These are on the machine and not part of the project.
 |---|---|
 | `cells/` | Hdl21 netlists, shared sub-blocks, the netlist step and the cell list `cells.txt` |
 | `layout/` | the planner and router (`plan.py`) and the stick step (KLayout Python), described in `doc/stick.md` |
-| `esthold/` | Python package with the `esthold` command, the kit's layer table, rule values by name, the flow's tracks, the pin access count and the upset benches (`esthold/seu/`) |
+| `esthold/` | Python package with the `esthold` command, the kit's layer table, rule values by name, the flow's tracks, the pin access count, the decks (`esthold/decks/`, Python and KLayout Ruby DRC) and the upset benches (`esthold/seu/`) |
 | `cdl/`, `lef/` | committed views, generated |
 | `signoff/` | `esthold.toml`, `esthold.limits.toml` (locked) and `pending` |
 | `doc/` | engineering notes and `design_review.rst` |
