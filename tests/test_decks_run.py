@@ -121,3 +121,12 @@ def test_a_missing_kit_gds_stops_the_run(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(decks, "KIT_GDS", Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/nokit.gds"))
     assert check(CELL, "--out", tmp_path) == 2
     assert "nokit.gds: the kit's standard-cell GDS is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, problem", [(None, "no such GDS"), ("not a stream file\n", "cannot read as GDS")])
+def test_a_missing_or_garbled_gds_stops_the_run(tmp_path, capsys, text, problem):
+    gds = tmp_path / "case.gds"
+    if text is not None:
+        gds.write_text(text)
+    assert check(CELL, "--out", tmp_path, "--gds", gds) == 2
+    assert f"{gds}: {problem}" in capsys.readouterr().err
