@@ -3,7 +3,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from esthold.decks.findings import Finding, Result
+from esthold.decks.findings import Finding, Result, microns
 
 # The specification's least distance between drain diffusions of one group.
 LIMIT = 2.00
@@ -77,11 +77,6 @@ def measure_group(nets, group):
 def shown(measure, dbu):
     # Round down to the database unit, so that a distance below the limit never prints as the limit.
     return microns(math.floor(math.sqrt(measure.squared) + 1e-9) * dbu)
-
-
-def microns(value):
-    text = f"{value:.3f}"
-    return text[:-1] if text.endswith("0") else text
 
 
 def markers(measure, dbu):
