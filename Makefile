@@ -20,6 +20,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 FINDINGS := $(CELLS:%=build/esthold/%/findings.txt)
 ESTHOLD_SOURCES := $(wildcard esthold/*.py esthold/*/*.py)
+PLANNER := layout/plan.py layout/placement.py layout/router.py layout/shapes.py
 PLAN_SOURCES := esthold/access.py esthold/files.py esthold/rules.py esthold/tracks.py
 SEU_SOURCES := $(wildcard esthold/seu/*.py)
 DECK_SOURCES := $(wildcard esthold/decks/*.drc)
@@ -44,7 +45,7 @@ $(VENV_STAMP): pyproject.toml
 # NETLIST
 netlists: $(CDL) $(STICK)
 
-build/cdl/%.cdl build/stick/%.json: cells/%.py cells/blocks.py cells/netlist.py layout/plan.py $(HDL21_STAMP)
+build/cdl/%.cdl build/stick/%.json: cells/%.py cells/blocks.py cells/netlist.py layout/plan.py layout/placement.py $(HDL21_STAMP)
 	mkdir -p build/cdl build/stick
 	$(HDL21_VENV)/bin/python -m cells.netlist $* --out build
 
@@ -68,7 +69,7 @@ build/seu/%_1000fc_pairs.md: build/cdl/%.cdl $(SEU_SOURCES) signoff/esthold.limi
 # PLAN
 plans: $(PLAN)
 
-build/plan/%.json: build/stick/%.json layout/plan.py $(PLAN_SOURCES) $(VENV_STAMP)
+build/plan/%.json: build/stick/%.json $(PLANNER) $(PLAN_SOURCES) $(VENV_STAMP)
 	mkdir -p build/plan
 	$(VENV)/bin/python -m layout.plan $< --out $@
 

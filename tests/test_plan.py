@@ -9,7 +9,7 @@ import pytest
 from esthold import access
 from esthold import rules as kit_rules
 from esthold import tracks as kit_tracks
-from layout import plan
+from layout import placement, plan, router, shapes
 
 CASES = Path(__file__).parent / "cases" / "stick"
 NORMAL = ("two_inverters", "stack2", "inverter_chain")
@@ -82,7 +82,7 @@ def test_shared_contact_gives_contacted_pitch(plans, rules):
     pitch = devices["MN2"]["x"] - devices["MN1"]["x"]
     # Routing room comes in steps of one contacted pitch, all at the only joint.
     assert pitch - CONTACTED_PITCH * result["report"]["room_steps"] == pytest.approx(CONTACTED_PITCH)
-    unrouted = plan.Placement(load("two_inverters"), plan.Dimensions(rules)).place(0)
+    unrouted = placement.Placement(load("two_inverters"), placement.Dimensions(rules)).place(0)
     assert (unrouted.gates[1] - unrouted.gates[0]) / 1000 == pytest.approx(CONTACTED_PITCH)
 
 
@@ -152,9 +152,9 @@ def doubled(length, gap=0.01, space=0.18):
     return strip
 
 
-def wide(shapes):
-    return plan.wide_runs({net: [nanometres(rect) for rect in rects] for net, rects in shapes.items()},
-                          plan.Dimensions(kit_rules.load()))
+def wide(strips):
+    return shapes.wide_runs({net: [nanometres(rect) for rect in rects] for net, rects in strips.items()},
+                            placement.Dimensions(kit_rules.load()))
 
 
 def test_wide_strip_over_a_long_run_is_found():
@@ -198,7 +198,7 @@ def test_diffusions_and_channels_tile_the_activ(plans, name):
                  for key in ("left", "right")}
     assert {(d["side"], d["net"]) for d in result["diffusions"]} == terminals
     for side, device_type in (("n", "nmos"), ("p", "pmos")):
-        activ = region([a for a in result["activ"] if (a[1] < plan.NWELL_EDGE / 1000) == (side == "n")])
+        activ = region([a for a in result["activ"] if (a[1] < placement.NWELL_EDGE / 1000) == (side == "n")])
         activ.merge()
         channels = [(d["x"] - d["l"] / 2, d["bottom"], d["x"] + d["l"] / 2, d["bottom"] + d["w"])
                     for d in result["devices"].values() if d["type"] == device_type]
@@ -296,16 +296,16 @@ def test_group_distance_takes_the_least_pair(order):
         found.reverse()
     groups = {"g": {"members": [["a"], ["b"]], "drains": ["nn"]}}
     # 1340 - 340 against 3340 - 340
-    result = plan.group_distances(groups, [diffusion("n", "a", 0)] + found)
+    result = placement.group_distances(groups, [diffusion("n", "a", 0)] + found)
     assert result == {"g": {"distance": 1.0, "pair": ["a(n)", "b(n)"]}}
 
 
 def test_group_distance_skips_drain_pairs_it_does_not_name():
     found = [diffusion("n", "a", 0), diffusion("p", "b", 1340)]
     named = {"g": {"members": [["a"], ["b"]], "drains": ["np"]}}
-    assert plan.group_distances(named, found)["g"]["pair"] == ["a(n)", "b(p)"]
+    assert placement.group_distances(named, found)["g"]["pair"] == ["a(n)", "b(p)"]
     unnamed = {"g": {"members": [["a"], ["b"]], "drains": ["pn"]}}
-    assert plan.group_distances(unnamed, found) == {"g": None}
+    assert placement.group_distances(unnamed, found) == {"g": None}
 
 
 # STRUCTURE
@@ -393,9 +393,9 @@ def test_split_gate_device_without_gate_net_fails(capsys, tmp_path, gate):
 def test_net_that_cannot_be_routed_names_the_nets(capsys, tmp_path, monkeypatch):
     # two_inverters needs several rounds of negotiation at its least width, so one round leaves nets clashing.
     monkeypatch.setattr(plan, "ROOM_STEPS", 0)
-    monkeypatch.setattr(plan, "ROUNDS", 1)
+    monkeypatch.setattr(router, "ROUNDS", 1)
     message = fails(capsys, tmp_path, CASES / "two_inverters.json")
-    found = re.search(rf"nets ([\w, ]+) still share routing room after {plan.ROUNDS} rounds", message)
+    found = re.search(rf"nets ([\w, ]+) still share routing room after {router.ROUNDS} rounds", message)
     assert found, message
     assert {"A", "Y1"} <= set(found.group(1).split(", "))
 
@@ -421,7 +421,7 @@ def test_pads_follow_a_track_offset(capsys, tmp_path, monkeypatch):
 
 def test_pin_off_the_via_lattice_names_pin_and_class(capsys, tmp_path, monkeypatch):
     # Shift every pad 30 nm off the lattice, as a planner fault would, so that the access count must catch it.
-    original = plan.pad_candidates
+    original = router.pad_candidates
 
     def shifted(grid, tracks):
         m2_offset, m2_pitch, m1_offset, m1_pitch = tracks

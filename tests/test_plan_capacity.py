@@ -3,7 +3,7 @@ import re
 import pytest
 
 from esthold import rules as kit_rules
-from layout import plan
+from layout import placement, plan, router
 
 # Rows of Metal1 between the contact rows of 0.30 um devices at the contacted pitch, (M1_a + M1_b) apart.
 BAND_ROWS = 6
@@ -28,12 +28,12 @@ def fan(count):
 
 
 def crowded(stick):
-    size = plan.Dimensions(kit_rules.load())
-    placement = plan.Placement(stick, size).place(0)
-    front = plan.front_end(placement)
-    grid = plan.Grid(placement)
-    nets = plan.build_terminals(placement, front, grid)[0]
-    return plan.crowded_gate_lines(placement, nets, grid)
+    size = placement.Dimensions(kit_rules.load())
+    placed = placement.Placement(stick, size).place(0)
+    front = placement.front_end(placed)
+    grid = router.Grid(placed)
+    nets = router.build_terminals(placed, front, grid)[0]
+    return router.crowded_gate_lines(placed, nets, grid)
 
 
 def test_gate_line_at_the_band_rows_passes():

@@ -71,7 +71,7 @@ These are on the machine and not part of the project.
 | Folder | Holds |
 |---|---|
 | `cells/` | Hdl21 netlists, shared sub-blocks, the netlist step and the cell list `cells.txt` |
-| `layout/` | the planner and router (`plan.py`) and the stick step (KLayout Python), described in `doc/stick.md` |
+| `layout/` | the planner by stage (`placement.py`, `router.py`, `shapes.py`, with the command in `plan.py`) and the stick step (KLayout Python), described in `doc/stick.md` |
 | `esthold/` | Python package with the `esthold` command, the kit's layer table, rule values by name, the flow's tracks, the pin access count, the decks (`esthold/decks/`, Python and KLayout Ruby DRC) and the upset benches (`esthold/seu/`) |
 | `cdl/`, `lef/` | committed views, generated |
 | `signoff/` | `esthold.toml`, `esthold.limits.toml` (locked) and `pending` |

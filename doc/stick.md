@@ -8,6 +8,15 @@ We draw every cell from an ordered list of device columns in three steps.
 | plan | `python -m layout.plan`, pure Python | stick JSON, the kit's rule values, the flow's tracks | `build/plan/NAME.json` |
 | stick | `layout/stick.py` under `klayout -zz` | plan JSON, the kit's `sg13g2_inv_1` | `build/gds/NAME.gds` |
 
+The planner is split by stage, as librecell splits its generator.
+
+| Module | Stage |
+|---|---|
+| `layout/placement.py` | row positions, rule lengths, column placement, diffusions, Activ and the fixed poly |
+| `layout/router.py` | routing grid, terminals, pin pads and the negotiated-congestion router |
+| `layout/shapes.py` | shapes from the routes and the fix-ups (notches, minimum area, spacing and wide-strip checks) |
+| `layout/plan.py` | the stick JSON check, the widening loop and the command |
+
 The stick JSON is the only hand-over between the Hdl21 venv and KLayout. The planner places the columns and routes every net, and the plan JSON holds every rectangle the stick step draws besides the kit's `nmos` and `pmos` PCells of `SG13_dev`, of which the stick step keeps only the gate poly.
 
 ## Cell module
@@ -53,7 +62,7 @@ A device column is an object with exactly the keys `n` and `p`. Each is `null` o
 - Rails, rail taps, tap contacts, NWell and pSD are read at run time from the kit's `sg13g2_inv_1` and stretched to the cell width.
 - Actives sit against their rail side. NMOS actives start at y = 0.55 um and PMOS actives end at y = 3.23 um. Those are the nearest places to the rails that keep the pSD enclosure and spacing of the gates (pSD.i, pSD.j) and the poly end caps clear of the rail taps (Gat.d).
 - Every diffusion contact therefore lies on one of two rows, y = 0.70 um and y = 3.08 um, and the band between them is left to gate contacts and wiring. A signal contact takes its Metal1 end caps sideways (M1_c1 asks for one at each corner), which leaves the next row free for wiring. A rail contact ends its stub in the same sideways cap.
-- Design-rule values are read by their rule names from the kit's `sg13g2_tech_default.json` (`esthold/rules.py`). The few row positions above are ours and stand at the top of `layout/plan.py`.
+- Design-rule values are read by their rule names from the kit's `sg13g2_tech_default.json` (`esthold/rules.py`). The few row positions above are ours and stand at the top of `layout/placement.py`.
 
 ## Placement
 
