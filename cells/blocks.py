@@ -191,8 +191,17 @@ COPY_SIZES = FlopParams(
 )
 
 
+# Each pass NMOS is joined by a poly jog to the feedback PMOS of the same clock phase in the next column,
+# so that one clock crosses the other in poly under Metal1.
+FLOP_JOGS = [("nd", "pmc"), ("ns", "psc")]
+
+
 def flop_columns(prefix: str) -> list:
     return [(f"M{prefix}_{nmos}", f"M{prefix}_{pmos}") for nmos, pmos in FLOP_COLUMNS]
+
+
+def flop_jogs(prefix: str) -> list:
+    return [(f"M{prefix}_{nmos}", f"M{prefix}_{pmos}") for nmos, pmos in FLOP_JOGS]
 
 
 @h.paramclass

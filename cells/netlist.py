@@ -110,7 +110,12 @@ def get_declarations(cell):
     for name, value in (("groups", groups), ("copies", copies), ("tracks", tracks)):
         if not isinstance(value, dict):
             raise CellError(f"`{name}` must be a dict, not a {type(value).__name__}")
-    return module, columns, groups, copies, tracks
+    jogs = getattr(cell, "jogs", [])
+    order = getattr(cell, "order", [])
+    for name, value in (("jogs", jogs), ("order", order)):
+        if isinstance(value, str) or not isinstance(value, (list, tuple)):
+            raise CellError(f"`{name}` must be a list, not a {type(value).__name__}")
+    return module, columns, groups, copies, tracks, jogs, order
 
 
 # FLATTENING
@@ -495,6 +500,22 @@ def check_extras(groups, copies, tracks, devices):
     return out_groups, out_copies, out_tracks
 
 
+def check_routing(jogs, order, devices):
+    out_jogs = []
+    for jog in jogs:
+        if isinstance(jog, str) or not isinstance(jog, (list, tuple)) or len(jog) != 2:
+            raise CellError(f"jog {jog!r}: must be a pair (NMOS device, PMOS device)")
+        for device in jog:
+            if device not in devices:
+                raise CellError(f"jog {jog[0]} {jog[1]}: unknown device {device}")
+        out_jogs.append(list(jog))
+    nets = {record[key] for record in devices.values() for key in ("d", "g", "s")}
+    for net in order:
+        if net not in nets:
+            raise CellError(f"order: unknown net {net}")
+    return out_jogs, list(order)
+
+
 # WRITING
 
 
@@ -574,10 +595,11 @@ def netlist_cell(name, cells_dir, out, technology):
             f"technology '{technology}' is not known; the netlist step knows only {', '.join(TECHNOLOGIES)}"
         )
     cell = load_cell(name, cells_dir)
-    module, columns, groups, copies, tracks = get_declarations(cell)
+    module, columns, groups, copies, tracks, jogs, order = get_declarations(cell)
     ports, directions, devices = flatten(module)
     stick_columns = build_columns(columns, devices)
     groups, copies, tracks = check_extras(groups, copies, tracks, devices)
+    jogs, order = check_routing(jogs, order, devices)
     stick = {
         "cell": name,
         "generator": "cells/netlist.py",
@@ -589,6 +611,8 @@ def netlist_cell(name, cells_dir, out, technology):
         "groups": groups,
         "copies": copies,
         "tracks": tracks,
+        "jogs": jogs,
+        "order": order,
     }
     check_plan(stick)
     source = relative(cells_dir / f"{name}.py") if cells_dir != CELLS else f"cells/{name}.py"

@@ -109,7 +109,7 @@ Findings 11 to 15 are the five cases of issue 4 in order. The others come from r
      - The planner found no route for the DICE latch in 442 column orders nor for two flip-flop copies in 544. It allowed one gate net per column, one straight Metal2 track per net and one poly contact height.
      - serious
      - Columns may split their gate, and nets are routed by negotiated congestion on poly, Metal1 and vertical Metal2. Poly contacts come at several heights and gates sit at the kit's contacted pitch.
-     - Planning tests for a flip-flop with reset, the DICE core and two copies with tap columns, each held to its width, in ``tests/test_planning_cases.py``. The router of issue 6 draws both built cells, but none of the three cases routes yet. Open, rows ``review:16`` and ``plan:case_*``.
+     - Planning tests for a flip-flop with reset, the DICE core and two copies with tap columns, each held to its width, in ``tests/test_planning_cases.py``. The router of issue 6 drew both built cells, but none of the three cases routed. In issue 13 the flip-flop copy routes at 11.52 um (24 sites, against 28) with poly jogs between its pass and feedback columns, and the DICE core at 7.68 um. Each is drawn by the stick step and checked by every Esthold deck in the test. The two copies do not route up to 30.24 um, a strict xfail. Open, rows ``review:16`` and ``plan:case_two_copies``.
    * - 17
      - The flow routes Metal2 at an x pitch of 0.42 um and Metal1 at a y pitch of 0.48 um, not at the tech LEF's pitches. A pad placed for the site grid met a track at 1 of 7 x offsets, and y was never tested.
      - serious
@@ -129,7 +129,7 @@ Findings 11 to 15 are the five cases of issue 4 in order. The others come from r
      - With one tap column on each side of the shared logic only, the outer side of each DMR copy had no tap column and its ring could not close. The cell of about 90 transistors comes to about 158 um2 with gaps and taps, over its 140 um2 goal.
      - serious
      - The columns run tap, copy A, tap, shared logic, tap, copy B, tap. The shared logic fills the member gaps where no drain diffusion needs the spacing, and the planning test holds the real width.
-     - EH.GR passes on the clean DMR cell and fails with one tap column removed, and the ``goals`` check. In issue 8 EH.GR fails its own case with one tap column removed. The planner's tap column leaves 0.89 um at the NWell edge, over the 0.60 um that EH.GR closes (row ``plan:tap_column_gap``). The DMR cell is not built. Open, row ``review:20``.
+     - EH.GR passes on the clean DMR cell and fails with one tap column removed, and the ``goals`` check. In issue 8 EH.GR fails its own case with one tap column removed. In issue 13 the planner's tap column reaches its rail strips through its own active, with no contact, and leaves 0.48 um at the NWell edge, within the 0.60 um that EH.GR closes (``tests/test_plan.py``). The DMR cell is not built. Open, row ``review:20``.
    * - 21
      - Striking every net came to about 157,000 device-ns a corner for the DMR cell alone and about 1.9 million for all benches, against a budget of 450,000.
      - serious

@@ -53,6 +53,9 @@ class Dimensions:
             return nm(rules[name])
 
         self.grid = rule("grid")
+        self.activ_width = rule("Act_a")
+        self.poly_width = rule("Gat_a")
+        self.contact_space = rule("Cnt_b")
         self.contact = rule("Cnt_a")
         self.activ_enclosure = rule("Cnt_c")
         self.poly_enclosure = rule("Cnt_d")
@@ -232,6 +235,11 @@ class Placement:
         high = min([self.band(index, "p")[0] - reach] if self.columns[index]["p"] else [ROWS[-1]])
         return low, high
 
+    def split(self, index):
+        column = self.columns[index]
+        return bool(column.get("n") and column.get("p")) and \
+            self.devices[column["n"]["device"]]["g"] != self.devices[column["p"]["device"]]["g"]
+
     # Series gates close to the poly spacing only where their pads can sit one above the other.
     def staggered(self, left, right):
         a, b = self.contact_range(left), self.contact_range(right)
@@ -242,14 +250,24 @@ class Placement:
         """Place the gates, with `spread` steps of routing room added at the joints nearest the middle."""
         size = self.size
         count = len(self.columns)
-        roomy = sorted((index for index in range(1, count)
-                        if self.is_tap(index) or self.is_tap(index - 1)
-                        or any(self.joint(index - 1, side) in ("shared", "break") for side in SIDES)),
-                       key=lambda index: (abs(2 * index - count), index))
+        # Each step adds room to every stretch between tap columns, at its joints nearest its middle first,
+        # so that each fenced copy widens where it is crowded.
+        taps = [-1] + [index for index in range(count) if self.is_tap(index)] + [count]
+
+        def stretch(index):
+            return max(tap for tap in taps if tap < index) + 1, min(tap for tap in taps if tap >= index)
+
+        stretches = {}
+        for index in range(1, count):
+            if self.is_tap(index) or self.is_tap(index - 1) or any(
+                    self.joint(index - 1, side) in ("shared", "break") for side in SIDES):
+                stretches.setdefault(stretch(index), []).append(index)
         room = {}
-        for step in range(spread if roomy else 0):
-            joint = roomy[step % len(roomy)]
-            room[joint] = room.get(joint, 0) + 2 * ROOM_STEP
+        for (low, high), joints in sorted(stretches.items()):
+            joints.sort(key=lambda index: (abs(2 * index - low - high), index))
+            for step in range(spread):
+                joint = joints[step % len(joints)]
+                room[joint] = room.get(joint, 0) + 2 * ROOM_STEP
         self.room = room
         xs = []
         x = 0
@@ -268,6 +286,9 @@ class Placement:
                     x = xs[-1] + left + size.break_pitch + right + room.get(index, 0)
                 elif "shared" in joints or "open" in joints:
                     x = xs[-1] + left + right + room.get(index, 0)
+                elif self.split(index - 1) or self.split(index):
+                    # A split column takes both pad heights, so its series neighbour keeps the pad pitch.
+                    x = xs[-1] + size.pad + size.poly_space
                 elif self.staggered(index - 1, index):
                     x = xs[-1] + size.series_pitch(self.length(index - 1), self.length(index))
                 else:
@@ -308,6 +329,17 @@ class Placement:
                                        columns=[index, index + 1]))
                 spans[entry["device"]][1] = place
                 spans[self.columns[index + 1][side]["device"]] = [place, None]
+        # A source on its rail reaches the rail's tap strip through a neck of active, as the kit draws it,
+        # and needs no contact and no Metal1.
+        for d in diffusions:
+            if d["contact"] and d["net"] == RAILS[SIDE_TYPE[d["side"]]]:
+                room_beside = min(abs(d["x"] - xs[index]) - self.length(index) // 2 - size.poly_to_activ
+                                  for index in d["columns"])
+                half = min(size.contact_reach, room_beside)
+                half -= half % size.grid
+                if 2 * half >= size.activ_width:
+                    d["contact"] = False
+                    d["neck"] = half
         taps = []
         for index in range(count):
             if self.is_tap(index):
@@ -388,7 +420,67 @@ def front_end(placement):
             if clipped[0] < clipped[2] and clipped[0] <= d["x"] <= clipped[2]:
                 pieces.append(clipped)
         d["rects"] = disjoint(pieces)
-    return dict(activ=activ, pcells=pcells, fixed_poly=fixed_poly)
+    # necks run into the rail tap strips, which the row template centres on y = 0 and y = HEIGHT
+    for d in placement.diffusions:
+        if d.get("neck"):
+            low, high = (0, NMOS_BOTTOM) if d["side"] == "n" else (PMOS_TOP, HEIGHT)
+            neck = (d["x"] - d["neck"], low, d["x"] + d["neck"], high)
+            activ.append(neck)
+            d["rects"].append(neck)
+    jogs = [jog_shapes(placement, nmos, pmos, activ) for nmos, pmos in placement.stick.get("jogs", [])]
+    for number, jog in enumerate(jogs):
+        for other in jogs[number + 1:]:
+            if any(too_close(a, b, size.poly_space) for a in jog["poly"] for b in other["poly"]):
+                raise PlanError(f"{placement.name}: the poly jogs of columns {jog['key'][0]} and "
+                                f"{other['key'][0]} come closer than Gat_b ({um(size.poly_space)} um)")
+    for jog in jogs:
+        fixed_poly.extend((jog["key"], rect) for rect in jog["poly"])
+    return dict(activ=activ, pcells=pcells, fixed_poly=fixed_poly, jogs=jogs)
+
+
+def jog_shapes(placement, nmos, pmos, activ):
+    """A poly jog in the gap from the NMOS gate of one column to the PMOS gate of its neighbour.
+
+    The bar keeps Gat_c from every active and sits half way between the places that leave one pad of the
+    other two gates of the pair below and above it."""
+    size = placement.size
+    where = {}
+    for index, column in enumerate(placement.columns):
+        for side in SIDES:
+            if column.get(side):
+                where[column[side]["device"]] = (index, side)
+    first, second = where[nmos][0], where[pmos][0]
+    net = placement.devices[nmos]["g"]
+    pair = (first, second)
+    half = size.poly_width // 2
+    tops = [placement.band(i, "n")[1] for i in pair if placement.columns[i]["n"]]
+    bottoms = [placement.band(i, "p")[0] for i in pair if placement.columns[i]["p"]]
+    low = max(tops) + size.endcap + half
+    high = min(bottoms) - size.endcap - half
+    # The stripe end caps of the pair's other gates keep Gat_b from the bar.
+    if placement.columns[second]["n"] and placement.device(second, "n")["g"] != net:
+        low = max(low, placement.band(second, "n")[1] + size.endcap + size.poly_space + half)
+    if placement.columns[first]["p"] and placement.device(first, "p")["g"] != net:
+        high = min(high, placement.band(first, "p")[0] - size.endcap - size.poly_space - half)
+    room = size.poly_to_activ + size.pad + size.poly_space + half
+    want_low = max([placement.band(second, "n")[1] + room] if placement.columns[second]["n"] else [low])
+    want_high = min([placement.band(first, "p")[0] - room] if placement.columns[first]["p"] else [high])
+    y = max(low, min(high, (want_low + want_high) // 2))
+    y -= y % size.grid
+    left, right = sorted(placement.gates[i] for i in pair)
+    length = min(placement.length(i) for i in pair)
+    bar = (left - length // 2, y - half, right + length - length // 2, y + size.poly_width - half)
+    poly = [(placement.gates[first] - length // 2, placement.band(first, "n")[1],
+             placement.gates[first] + length - length // 2, bar[3]),
+            bar,
+            (placement.gates[second] - length // 2, bar[1],
+             placement.gates[second] + length - length // 2, placement.band(second, "p")[0])]
+    near = [a for a in activ if too_close(bar, a, size.endcap)]
+    if low > high or near:
+        raise PlanError(f"{placement.name}: the poly jog from column {first} to column {second} for {net} finds "
+                        f"no height that keeps Gat_c ({um(size.endcap)} um) from the actives and Gat_b "
+                        f"({um(size.poly_space)} um) from the other gates")
+    return dict(key=(first, "n"), partner=(second, "p"), net=net, bar=bar, poly=poly)
 
 
 def activ_of_side(activ, side):
@@ -422,25 +514,16 @@ def subtract(a, b):
 
 
 def tap_shapes(placement, x):
-    """A ptap from the VSS strip to below the NWell and an ntap from above it to the VDD strip."""
+    """A ptap from the VSS strip to below the NWell and an ntap from above it to the VDD strip.
+
+    Each reaches its rail's tap strip through its own active, as a neck does, so the column needs no
+    contact and no Metal1 and leaves every Metal1 row free for wiring across it."""
     size = placement.size
     half = size.contact_reach
-    ptap_top_limit = NWELL_EDGE - size.substrate_tie_to_nwell
-    ntap_bottom_limit = NWELL_EDGE + size.substrate_tie_to_nwell
-    low_rows = [y for y in ROWS if y + size.half_contact + size.activ_enclosure <= ptap_top_limit]
-    high_rows = [y for y in ROWS if y - size.half_contact - size.activ_enclosure >= ntap_bottom_limit]
-    high_rows.append(high_rows[-1] + 2 * ROW_PITCH)
-    low_rows = low_rows[::2]
-    high_rows = high_rows[-1::-2][::-1]
-    ptap_top = low_rows[-1] + size.contact_reach
-    ntap_bottom = high_rows[0] - size.contact_reach
+    ptap_top = NWELL_EDGE - size.substrate_tie_to_nwell
+    ntap_bottom = NWELL_EDGE + size.substrate_tie_to_nwell
     return dict(
         activ=[(x - half, 0, x + half, ptap_top), (x - half, ntap_bottom, x + half, HEIGHT)],
-        contacts=[centred(x, y, size.contact, size.contact) for y in low_rows + high_rows],
-        vss=(x - size.metal1_width // 2, 0, x + size.metal1_width // 2,
-             low_rows[-1] + size.half_contact + size.metal1_endcap),
-        vdd=(x - size.metal1_width // 2, high_rows[0] - size.half_contact - size.metal1_endcap,
-             x + size.metal1_width // 2, HEIGHT),
         psd_add=(x - half - size.psd_enclosure_pwell, 0, x + half + size.psd_enclosure_pwell, NWELL_EDGE + 10),
         psd_cut=(x - half - size.psd_enclosure_pwell, ntap_bottom - size.psd_enclosure_pwell,
                  x + half + size.psd_enclosure_pwell, HEIGHT),

@@ -19,7 +19,7 @@ from layout.router import (GeometryError, Grid, Router, RoutingError,  # noqa: E
 from layout.shapes import build_shapes, metal2_blockage  # noqa: E402
 
 FIELDS = ("cell", "generator", "technology", "ports", "directions", "devices",
-          "columns", "groups", "copies", "tracks")
+          "columns", "groups", "copies", "tracks", "jogs", "order")
 
 ROOM_STEPS = 14
 GEOMETRY_RETRIES = 8
@@ -100,6 +100,56 @@ def check(stick):
             raise PlanError(f"{name}: group {group} needs two or more members, each a list of nets")
         if not value["drains"] or any(drain not in DRAINS for drain in value["drains"]):
             raise PlanError(f"{name}: group {group} drains {value['drains']} are not among {', '.join(DRAINS)}")
+    check_jogs(name, stick)
+    nets = {record[key] for record in devices.values() for key in ("d", "g", "s")}
+    if not isinstance(stick["order"], list):
+        raise PlanError(f"{name}: the second net order is not a list of nets")
+    for net in stick["order"]:
+        if net not in nets:
+            raise PlanError(f"{name}: the second net order names {net}, which is no net of the cell's devices")
+    if len(set(stick["order"])) != len(stick["order"]):
+        raise PlanError(f"{name}: the second net order names a net twice")
+
+
+def check_jogs(name, stick):
+    where = {}
+    for index, column in enumerate(stick["columns"]):
+        for side in SIDES:
+            if column.get(side):
+                where[column[side]["device"]] = (index, side)
+    if not isinstance(stick["jogs"], list):
+        raise PlanError(f"{name}: jogs is not a list")
+    joined = set()
+    whole = set()
+    for jog in stick["jogs"]:
+        if not (isinstance(jog, list) and len(jog) == 2 and all(isinstance(device, str) for device in jog)):
+            raise PlanError(f"{name}: jog {jog!r} is not a pair of an NMOS and a PMOS device name")
+        nmos, pmos = jog
+        for device, side in ((nmos, "n"), (pmos, "p")):
+            if device not in where:
+                raise PlanError(f"{name}: jog {nmos} {pmos} names {device}, which is in no column")
+            if where[device][1] != side:
+                raise PlanError(f"{name}: jog {nmos} {pmos} needs an NMOS then a PMOS, and {device} is "
+                                f"the {SIDE_TYPE[where[device][1]]} of column {where[device][0]}")
+        first, second = where[nmos][0], where[pmos][0]
+        if abs(first - second) != 1:
+            raise PlanError(f"{name}: a poly jog from column {first} to column {second} joins columns that are "
+                            f"not neighbours, and a jog runs only in the gap between neighbours")
+        nets = stick["devices"][nmos]["g"], stick["devices"][pmos]["g"]
+        if nets[0] != nets[1]:
+            raise PlanError(f"{name}: a poly jog from column {first} to column {second} joins the gate nets "
+                            f"{nets[0]} and {nets[1]}, and a jog joins gates of one net")
+        for device in jog:
+            if device in joined:
+                raise PlanError(f"{name}: the gate of {device} is in two jogs")
+            joined.add(device)
+        for index in (first, second):
+            column = stick["columns"][index]
+            if column["n"] and column["p"] and index in whole:
+                raise PlanError(f"{name}: column {index} has one gate net and is in two jogs")
+            if column["n"] and column["p"] and stick["devices"][column["n"]["device"]]["g"] == \
+                    stick["devices"][column["p"]["device"]]["g"]:
+                whole.add(index)
 
 
 # PLAN
@@ -175,22 +225,23 @@ def lay_out(placement, stick, rules, tracks, steps):
             raise RoutingError(f"{name}: pin {port} has no on-track access point at {where[0]} x offset "
                                f"{where[1]} y offset {where[2]}, since no pad within the cell reaches every "
                                f"placement class")
-    router = Router(grid, nets, size, order)
-    try:
-        rounds = router.run()
-    except PlanError as error:
-        raise RoutingError(str(error)) from None
-
-    for retry in range(GEOMETRY_RETRIES + 1):
+    # The outcome at one width depends on the net order, so a second order is tried before more room.
+    count = {net: len(nets[net]["fixed"]) + len(nets[net]["gates"]) + (net in ports) for net in order}
+    first = [net for net in stick["order"] if net in count]
+    second = first + sorted((net for net in order if net not in first),
+                            key=lambda net: (-count[net], min(nets[net]["window"]), net))
+    errors = []
+    for number, net_order in enumerate([order, second] if second != order else [order]):
+        router = Router(grid, nets, size, net_order)
         try:
-            shapes = build_shapes(placement, grid, router, fixed, gate_terminals)
+            rounds, shapes = route_and_build(router, placement, grid, fixed, gate_terminals, size)
             break
-        except GeometryError as error:
-            if retry == GEOMETRY_RETRIES:
-                raise
-            router.push_away(error, size)
-            rounds += router.run()
+        except RoutingError as error:
+            errors.append(str(error))
+    else:
+        raise RoutingError("; in the second net order, ".join(errors))
     metal1, metal2, via1, poly, gate_contacts = shapes
+    poly = [rect for jog in front["jogs"] for rect in jog["poly"]] + poly
 
     # REPORT
     pins = {}
@@ -236,9 +287,24 @@ def lay_out(placement, stick, rules, tracks, steps):
         "metal2": {net: microns(items) for net, items in sorted(metal2.items())},
         "via1": {net: microns(items) for net, items in sorted(via1.items())},
         "pins": pins,
-        "report": dict(rounds=rounds, room_steps=steps, metal2_tracks_blocked=blocked, metal2_tracks=total,
+        "report": dict(rounds=rounds, room_steps=steps, net_order=("first", "second")[number], metal2_tracks_blocked=blocked, metal2_tracks=total,
                        least_access={port: pins[port]["access"] for port in ports}, groups=groups),
     }
+
+
+def route_and_build(router, placement, grid, fixed, gate_terminals, size):
+    try:
+        rounds = router.run()
+    except PlanError as error:
+        raise RoutingError(str(error)) from None
+    for retry in range(GEOMETRY_RETRIES + 1):
+        try:
+            return rounds, build_shapes(placement, grid, router, fixed, gate_terminals)
+        except GeometryError as error:
+            if retry == GEOMETRY_RETRIES:
+                raise
+            router.push_away(error, size)
+            rounds += router.run()
 
 
 # COMMAND LINE

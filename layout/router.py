@@ -11,6 +11,8 @@ PRESENT_GROWTH = 1.4
 HISTORY_STEP = 1.0
 VIA_COST = 1.5
 METAL2_FACTOR = 3.0
+STRIPE_COST = 0.5
+POLY_FACTOR = 2.0
 
 
 class RoutingError(PlanError):
@@ -43,6 +45,7 @@ class Grid:
         self.node = {}
         self.via = {}
         self.edge = {}
+        self.conflicts = None
         width = placement.width
 
         # slots
@@ -169,13 +172,7 @@ def build_terminals(placement, front, grid):
         fixed.append((d["net"], "Metal1", rect, None))
         node = grid.node[("m1", grid.slot_of(d["x"]), grid.row_of(y))]
         terminal(d["net"])["fixed"].append(node)
-    taps = []
-    for x in placement.taps:
-        shapes = tap_shapes(placement, x)
-        taps.append(shapes)
-        contacts.extend(shapes["contacts"])
-        fixed.append(("VSS", "Metal1", shapes["vss"], None))
-        fixed.append(("VDD", "Metal1", shapes["vdd"], None))
+    taps = [tap_shapes(placement, x) for x in placement.taps]
 
     # fixed shapes block resources of other owners
     index = {}
@@ -186,12 +183,19 @@ def build_terminals(placement, front, grid):
     # gate contact options
     activ = front["activ"] + [a for shapes in taps for a in shapes["activ"]]
     fixed_poly = front["fixed_poly"]
+
+    def terminal_key(index_column, side):
+        column = placement.columns[index_column]
+        whole = column["n"] and column["p"] and \
+            placement.devices[column["n"]["device"]]["g"] == placement.devices[column["p"]["device"]]["g"]
+        return (index_column, "np") if whole else (index_column, side)
+
+    jog_of = {terminal_key(*jog["key"]): jog for jog in front["jogs"]}
+    joined = {terminal_key(*jog["partner"]) for jog in front["jogs"]}
     gate_terminals = {}
     for index_column, column in enumerate(placement.columns):
         if placement.is_tap(index_column):
             continue
-        gate = placement.gates[index_column]
-        length = placement.length(index_column)
         sides = [s for s in SIDES if column[s]]
         nets_of = {s: placement.devices[column[s]["device"]]["g"] for s in sides}
         if len(sides) == 2 and nets_of["n"] == nets_of["p"]:
@@ -199,52 +203,92 @@ def build_terminals(placement, front, grid):
         else:
             for s in sides:
                 gate_terminals[(index_column, s)] = (nets_of[s], [s])
+    for key in joined:
+        del gate_terminals[key]
     slot = {x: grid.slot_of(x) for x in placement.gates if x in grid.slots}
     for key, (net, sides) in gate_terminals.items():
-        index_column = key[0]
-        gate = placement.gates[index_column]
-        length = placement.length(index_column)
-        bands = {s: placement.band(index_column, s) for s in sides}
-        # A split column cuts its poly half way between its actives, the NMOS pad below, the PMOS pad above.
-        cut = None
-        column = placement.columns[index_column]
-        if len(sides) == 1 and column["n"] and column["p"]:
-            cut = (placement.band(index_column, "n")[1] + placement.band(index_column, "p")[0]) // 2
+        stripes = [(key[0], sides)]
+        own = {(key[0], s) for s in sides}
+        jog = jog_of.get(key)
+        if jog:
+            partner = terminal_key(*jog["partner"])
+            partner_sides = ["n", "p"] if partner[1] == "np" else ["p"]
+            stripes.append((partner[0], partner_sides))
+            own |= {(partner[0], s) for s in partner_sides}
         options = []
-        for r, y in enumerate(ROWS):
-            if "n" in bands and y < bands["n"][1] + size.pad // 2 + size.poly_to_activ:
-                continue
-            if "p" in bands and y > bands["p"][0] - size.pad // 2 - size.poly_to_activ:
-                continue
-            pad = centred(gate, y, size.pad, size.pad)
-            if any(too_close(pad, a, size.poly_to_activ) for a in activ):
-                continue
-            poly = [pad]
-            if "n" in bands:
-                top = max(y + size.pad // 2, bands["n"][1] + size.endcap)
-                poly.append((gate - length // 2, bands["n"][1], gate + length - length // 2, top))
-                if cut is not None and top + size.poly_space // 2 > cut:
-                    continue
-            if "p" in bands:
-                bottom = min(y - size.pad // 2, bands["p"][0] - size.endcap)
-                poly.append((gate - length // 2, bottom, gate + length - length // 2, bands["p"][0]))
-                if cut is not None and bottom - size.poly_space // 2 < cut:
-                    continue
-            own = {(index_column, s) for s in sides}
-            if any(too_close(p, rect, size.poly_space) for p in poly for owner, rect in fixed_poly
-                   if owner not in own):
-                continue
-            metal = centred(gate, y, size.contact + 2 * size.metal1_endcap, size.metal1_width)
-            shapes = [("GatPoly", p) for p in poly] + [("Metal1", metal)]
-            resource = grid.add("gate", shapes, 0.05 * abs(r - len(ROWS) / 2) / len(ROWS), (gate, y))
-            grid.owner_fixed[resource] = blocked_by(index, shapes, size.metal2_space)
-            grid.link(resource, grid.node[("m1", slot[gate], r)], None)
-            options.append(resource)
+        for index_column, stripe_sides in stripes:
+            options += gate_options(placement, grid, index, activ, fixed_poly, slot, index_column, stripe_sides,
+                                    own, jog)
         if not options:
             raise PlanError(f"{placement.name}: the gate of net {net} in column {key[0]} has no room "
                             f"for a poly contact")
+        link_stripe(grid, options)
         terminal(net)["gates"].append(dict(key=key, options=options))
     return nets, fixed, index, contacts, taps, gate_terminals
+
+
+def gate_options(placement, grid, index, activ, fixed_poly, slot, index_column, sides, own, jog):
+    size = placement.size
+    gate = placement.gates[index_column]
+    length = placement.length(index_column)
+    bands = {s: placement.band(index_column, s) for s in sides}
+    column = placement.columns[index_column]
+    # A split column cuts its poly half way between its actives, the NMOS pad below, the PMOS pad above.
+    # The stripes of a jog end at its bar instead.
+    cut = None
+    if len(sides) == 1 and column["n"] and column["p"] and not jog:
+        cut = (placement.band(index_column, "n")[1] + placement.band(index_column, "p")[0]) // 2
+    options = []
+    for r, y in enumerate(ROWS):
+        if "n" in bands and y < bands["n"][1] + size.pad // 2 + size.poly_to_activ:
+            continue
+        if "p" in bands and y > bands["p"][0] - size.pad // 2 - size.poly_to_activ:
+            continue
+        pad = centred(gate, y, size.pad, size.pad)
+        if any(too_close(pad, a, size.poly_to_activ) for a in activ):
+            continue
+        if jog:
+            below = pad[3] + size.poly_space <= jog["bar"][1]
+            above = pad[1] - size.poly_space >= jog["bar"][3]
+            if not (below if sides == ["n"] else above if sides == ["p"] else below or above):
+                continue
+        poly = [pad]
+        if "n" in bands:
+            top = max(y + size.pad // 2, bands["n"][1] + size.endcap)
+            poly.append((gate - length // 2, bands["n"][1], gate + length - length // 2, top))
+            if cut is not None and top + size.poly_space // 2 > cut:
+                continue
+        if "p" in bands:
+            bottom = min(y - size.pad // 2, bands["p"][0] - size.endcap)
+            poly.append((gate - length // 2, bottom, gate + length - length // 2, bands["p"][0]))
+            if cut is not None and bottom - size.poly_space // 2 < cut:
+                continue
+        if any(too_close(p, rect, size.poly_space) for p in poly for owner, rect in fixed_poly
+               if owner not in own):
+            continue
+        metal = centred(gate, y, size.contact + 2 * size.metal1_endcap, size.metal1_width)
+        shapes = [("GatPoly", p) for p in poly] + [("Metal1", metal)]
+        resource = grid.add("gate", shapes, 0.05 * abs(r - len(ROWS) / 2) / len(ROWS), (gate, y))
+        grid.owner_fixed[resource] = blocked_by(index, shapes, size.metal2_space)
+        grid.link(resource, grid.node[("m1", slot[gate], r)], None)
+        options.append(resource)
+    return options
+
+
+def link_stripe(grid, options):
+    """Poly links between contacts of one gate, so that a net may run along its own stripe.
+
+    Two contacts on one stripe keep Cnt_b, so they sit two rows apart or more."""
+    size = grid.size
+    pitch = size.contact + size.contact_space
+    for number, a in enumerate(options):
+        for b in options[number + 1:]:
+            (xa, ya), (xb, yb) = grid.position[a], grid.position[b]
+            if xa == xb and abs(ya - yb) < pitch:
+                continue
+            cost = STRIPE_COST + POLY_FACTOR * um(abs(ya - yb) + abs(xa - xb))
+            edge = grid.add("stripe", [], cost, (xa, min(ya, yb)))
+            grid.link(a, b, edge)
 
 
 def blocked_by(index, shapes, widest):
@@ -348,6 +392,35 @@ def pad_candidates(grid, tracks):
 
 
 # ROUTER
+# The conflicts depend on the grid only, so the second net order reuses those of the first.
+def conflicts(grid, size, gate_owner):
+    if grid.conflicts is not None:
+        return grid.conflicts
+    count = len(grid.shapes)
+    metal_conflicts = [[i] for i in range(count)]
+    poly_conflicts = [[] for _ in range(count)]
+    for option in gate_owner:
+        poly_conflicts[option].append(option)
+    index = {}
+    for resource, shapes in enumerate(grid.shapes):
+        for layer, rect in shapes:
+            index.setdefault(layer, SpatialIndex()).add(rect, resource)
+    for resource, shapes in enumerate(grid.shapes):
+        seen = set()
+        for layer, rect in shapes:
+            space = size.spacing[layer]
+            for other in index[layer].near(rect, space):
+                if other == resource or (other, layer == "GatPoly") in seen:
+                    continue
+                seen.add((other, layer == "GatPoly"))
+                if layer == "GatPoly":
+                    poly_conflicts[resource].append(other)
+                else:
+                    metal_conflicts[resource].append(other)
+    grid.conflicts = metal_conflicts, poly_conflicts
+    return grid.conflicts
+
+
 class Router:
     def __init__(self, grid, nets, size, order):
         self.grid = grid
@@ -355,8 +428,6 @@ class Router:
         self.size = size
         self.order = order
         count = len(grid.shapes)
-        self.metal_conflicts = [[i] for i in range(count)]
-        self.poly_conflicts = [[] for _ in range(count)]
         self.gate_owner = {}
         self.key_net = {}
         for net, info in nets.items():
@@ -364,23 +435,8 @@ class Router:
                 self.key_net[gate["key"]] = net
                 for option in gate["options"]:
                     self.gate_owner[option] = gate["key"]
-                    self.poly_conflicts[option].append(option)
-        index = {}
-        for resource, shapes in enumerate(grid.shapes):
-            for layer, rect in shapes:
-                index.setdefault(layer, SpatialIndex()).add(rect, resource)
-        for resource, shapes in enumerate(grid.shapes):
-            seen = set()
-            for layer, rect in shapes:
-                space = size.spacing[layer]
-                for other in index[layer].near(rect, space):
-                    if other == resource or (other, layer == "GatPoly") in seen:
-                        continue
-                    seen.add((other, layer == "GatPoly"))
-                    if layer == "GatPoly":
-                        self.poly_conflicts[resource].append(other)
-                    else:
-                        self.metal_conflicts[resource].append(other)
+        self.metal_conflicts, self.poly_conflicts = conflicts(grid, size, self.gate_owner)
+        self.stripe = {resource for resource, kind in enumerate(grid.kind) if kind == "stripe"}
         self.history = [0.0] * count
         self.metal_users = [{} for _ in range(count)]
         self.poly_users = [{} for _ in range(count)]
@@ -514,7 +570,9 @@ class Router:
                 edges.reverse()
                 return path, edges, origin
             for neighbour, edge in adjacent[vertex]:
-                if neighbour in gate_owner and neighbour not in targets:
+                # A gate contact that is no target is reached only along the stripe from one in the tree.
+                if neighbour in gate_owner and neighbour not in targets and not (
+                        edge in self.stripe and vertex in tree and self.stackable(neighbour, used)):
                     continue
                 if not low <= position[neighbour][0] <= high:
                     continue
@@ -532,6 +590,17 @@ class Router:
                     heapq.heappush(heap, (total, counter, neighbour))
                     counter += 1
         return None
+
+    def stackable(self, option, used):
+        key = self.gate_owner[option]
+        x, y = self.grid.position[option]
+        pitch = self.size.contact + self.size.contact_space
+        for other in used:
+            if other != option and self.gate_owner.get(other) == key:
+                ox, oy = self.grid.position[other]
+                if ox == x and abs(oy - y) < pitch:
+                    return False
+        return True
 
     def push_away(self, error, size):
         """Make the room round a shape that could not be built dearer, for the nets in the way."""

@@ -13,7 +13,7 @@ def build_shapes(placement, grid, router, fixed, gate_terminals):
     for owner, layer, rect, _ in fixed:
         if layer == "Metal1":
             metal1.setdefault(owner, []).append(rect)
-    chosen = {}
+    contacts_of = {}
     for net, route in router.routes.items():
         for resource in route["used"]:
             kind = grid.kind[resource]
@@ -32,11 +32,15 @@ def build_shapes(placement, grid, router, fixed, gate_terminals):
                     metal2.setdefault(net, []).append(rect)
                 elif layer == "Via1":
                     via1.setdefault(net, []).append(rect)
-        chosen.update(route["gates"])
+            if kind == "gate":
+                contacts_of.setdefault(router.gate_owner[resource], []).append(grid.position[resource])
+    gate_contacts = []
     for key in gate_terminals:
-        if key not in chosen:
+        if key not in contacts_of:
             raise PlanError(f"{name}: the gate in column {key[0]} got no poly contact")
-    gate_contacts = [centred(*grid.position[chosen[key]], size.contact, size.contact) for key in gate_terminals]
+        pads, contacts = stack_pads(name, key, contacts_of[key], size)
+        poly.extend(pads)
+        gate_contacts.extend(contacts)
 
     for net in list(metal1):
         metal1[net] = fill_notches(name, net, metal1, size.metal1_space, "Metal1")
@@ -66,6 +70,21 @@ def build_shapes(placement, grid, router, fixed, gate_terminals):
     spacing_check(name, via1, size.via1_space, "Via1")
 
     return metal1, metal2, via1, poly, gate_contacts
+
+
+def stack_pads(name, key, positions, size):
+    """Contacts of one gate, with stacked pads on one stripe drawn as one pad. Stacked contacts keep Cnt_b."""
+    contacts = [centred(x, y, size.contact, size.contact) for x, y in sorted(positions)]
+    pads = []
+    for (x, low), (other, high) in zip(sorted(positions), sorted(positions)[1:]):
+        if x != other:
+            continue
+        if high - low < size.contact + size.contact_space:
+            raise PlanError(f"{name}: the stacked poly contacts of the gate in column {key[0]} at {um(low)} and "
+                            f"{um(high)} um sit closer than Cnt_b ({um(size.contact_space)} um)")
+        if high - low < size.pad + size.poly_space:
+            pads.append((x - size.pad // 2, low, x + size.pad - size.pad // 2, high))
+    return pads, contacts
 
 
 # FIX-UPS

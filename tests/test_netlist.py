@@ -15,7 +15,7 @@ EXPECTED = json.loads((CASES / "expected.json").read_text())
 CELLS = tuple(cells())
 DEVICE_COUNTS = {"esthold_celem2_1": 10, "esthold_maj3_1": 12, "esthold_dicelat_1": 22}
 STICK_FIELDS = ("cell", "generator", "technology", "ports", "directions", "devices",
-                "columns", "groups", "copies", "tracks")
+                "columns", "groups", "copies", "tracks", "jogs", "order")
 DEVICE_FIELDS = ("type", "model", "w", "l", "d", "g", "s", "b")
 BUILD_VENV = ("python3 -m venv build/venv-hdl21 && build/venv-hdl21/bin/pip install"
               " hdl21==7.0.0 ihp-hdl21==7.0.0 pytest")

@@ -242,20 +242,27 @@ def test_split_gate_column_gets_two_poly_contacts(rules):
 
 
 # TAP COLUMN
+def tap_activ(result):
+    """Activ of the tap columns: the pieces that reach a rail and are no rail source's neck."""
+    necks = [r for d in result["diffusions"] for r in d["rects"]]
+    return [a for a in result["activ"] if (a[1] <= 0 or a[3] >= result["height"]) and a not in necks]
+
+
 def tap_contacts(result):
-    activ = [a for a in result["activ"] if a[1] <= 0 or a[3] >= result["height"]]
+    activ = tap_activ(result)
     return {tuple(a): [c for c in result["cont"] if a[0] <= c[0] and c[2] <= a[2] and a[1] <= c[1] and c[3] <= a[3]]
             for a in activ}
 
 
-def test_tap_column_adds_activ_contacts_and_width(plans):
+# A tap column reaches its rails' tap strips through its own active, so it holds no contact.
+def test_tap_column_adds_activ_and_width(plans):
     stick = load("two_inverters")
     stick["columns"].append(copy.deepcopy(TAP))
     result = plan.plan(stick)
     taps = tap_contacts(result)
     assert len(taps) == 2
     assert len({(a[0], a[2]) for a in taps}) == 1
-    assert all(taps.values())
+    assert not any(taps.values())
     assert result["width"] > plans["two_inverters"]["width"]
     sites = round(result["width"] / SITE)
     assert f"{result['width']:.2f} um, {sites} sites" in plan.summary(result)[0]
@@ -266,19 +273,25 @@ def test_tap_column_between_two_inverters_plans():
     stick["columns"].insert(1, copy.deepcopy(TAP))
     taps = tap_contacts(plan.plan(stick))
     assert len(taps) == 2
-    assert all(taps.values())
+
+
+def test_tap_column_carries_no_metal1(plans):
+    stick = load("two_inverters")
+    stick["columns"].insert(1, copy.deepcopy(TAP))
+    result = plan.plan(stick)
+    column = tap_activ(result)[0]
+    rails = [m for net in ("VSS", "VDD") for m in result["metal1"][net]
+             if m[0] < column[2] and column[0] < m[2] and 0.3 < m[3] < 3.5]
+    assert rails == []
 
 
 # EH.GR closes the tap region by half of its 0.60 um allowed gap, so the two halves of a tap column
 # must meet within 0.60 um at the NWell edge.
-@pytest.mark.xfail(strict=True, reason="row plan:tap_column_gap: the tap column's ptap ends at 1.36 um and "
-                   "its ntap starts at 2.25 um, a gap of 0.89 um, since its contacts sit on every second row")
 def test_tap_column_halves_meet_within_the_ring_gap():
     stick = load("two_inverters")
     stick["columns"].insert(1, copy.deepcopy(TAP))
     result = plan.plan(stick)
-    halves = [a for a in result["activ"] if a[1] <= 0 or a[3] >= result["height"]]
-    halves = [a for a in halves if a[2] - a[0] < result["width"]]
+    halves = tap_activ(result)
     assert len(halves) == 2
     low, high = sorted(halves, key=lambda a: a[1])
     assert high[1] - low[3] <= 0.60

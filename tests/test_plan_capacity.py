@@ -16,15 +16,24 @@ def inverter(devices, name, gate, out):
             "p": {"device": f"P{name}", "left": "VDD", "right": out}}
 
 
+def pass_gate(devices, name, gate, left, right):
+    devices[f"N{name}"] = dict(type="nmos", model="sg13_lv_nmos", w=0.3, l=0.13, d=right, g=gate, s=left, b="VSS")
+    devices[f"P{name}"] = dict(type="pmos", model="sg13_lv_pmos", w=0.3, l=0.13, d=right, g=gate, s=left, b="VDD")
+    return {"n": {"device": f"N{name}", "left": left, "right": right},
+            "p": {"device": f"P{name}", "left": left, "right": right}}
+
+
 def fan(count):
-    """Inverters on gates g1..gN, one on gate m with its own output, and the g1..gN inverters again."""
+    """Inverters on gates g1..gN, a pass gate on gate m between nets of its own, and the g1..gN inverters again.
+
+    The pass gate's four diffusions carry contacts, since a rail source reaches its tap strip by a neck."""
     devices = {}
     columns = [inverter(devices, f"A{k}", f"g{k}", f"o{k}") for k in range(1, count + 1)]
-    columns.append(inverter(devices, "M", "m", "y"))
+    columns.append(pass_gate(devices, "M", "m", "w", "y"))
     columns += [inverter(devices, f"B{k}", f"g{k}", f"z{k}") for k in range(1, count + 1)]
     return dict(cell="fan", generator="tests", technology="sg13g2", ports=["VDD", "VSS"],
                 directions={"VDD": "inout", "VSS": "inout"}, devices=devices, columns=columns,
-                groups={}, copies={}, tracks={})
+                groups={}, copies={}, tracks={}, jogs=[], order=[])
 
 
 def crowded(stick):

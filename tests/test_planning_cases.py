@@ -1,21 +1,29 @@
 import json
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from esthold.decks import run as decks
+from esthold.decks.run import Context
 from layout import plan
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "plan"
 HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
+KLAYOUT_PATH = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout"
 NAMES = ("case_flop", "case_dice", "case_two_copies")
 LATCH = "esthold_dicelat_1"
-FLOP_SITES = 30
+# The plan's bound for the flip-flop copy, against the kit's 12.96 um for 32 transistors.
+FLOP_SITES = 28
 GROUP_SPACING = 2.00
-CASE_ROOM_STEPS = 6
+# Widening steps each case tries in CI, as many as its route took in the runs of doc/stick.md. The two
+# copies, a listed miss, try their narrowest placement only, since each failed step costs a minute.
+CASE_ROOM_STEPS = {"case_flop": 6, "case_dice": 5, "case_two_copies": 0}
 
 
 @pytest.fixture(scope="module")
@@ -29,17 +37,15 @@ def planned(tmp_path_factory):
     made = subprocess.run([str(HDL21_PYTHON), "-m", "cells.netlist", LATCH, "--out", str(folder)],
                           cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert made.returncode == 0, made.stderr
-    # The four plans run side by side, one process each. The three planning cases try the first
-    # CASE_ROOM_STEPS widening steps only, since each failed step of the flip-flop cases costs up to a
-    # minute in CI.
+    # The plans run side by side, one process each.
     runs = {name: subprocess.Popen([sys.executable, "-m", "layout.plan", str(folder / "stick" / f"{name}.json"),
                                     "--out", str(folder / "plan" / f"{name}.json"),
-                                    *(["--room-steps", str(CASE_ROOM_STEPS)] if name in NAMES else [])],
+                                    *(["--room-steps", str(CASE_ROOM_STEPS[name])] if name in NAMES else [])],
                                    cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
             for name in (*NAMES, LATCH)}
     results = {}
     for name, run in runs.items():
-        out, err = run.communicate(timeout=1200)
+        out, err = run.communicate(timeout=1800)
         results[name] = dict(code=run.returncode, out=out, err=err, folder=folder)
     return results
 
@@ -56,6 +62,26 @@ def width(result):
     return None if found is None else (float(found.group(1)), int(found.group(2)))
 
 
+# Each routed case is drawn by the stick step and checked by every Esthold deck, so that a plan the
+# stick step cannot draw, or a drawing that breaks a deck rule, fails here.
+def draw(result, name):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    folder = result["folder"]
+    target = folder / "gds" / f"{name}.gds"
+    private = folder / "tmp" / name
+    private.mkdir(parents=True, exist_ok=True)
+    target.parent.mkdir(exist_ok=True)
+    run = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "stick.py"),
+                          "-rd", f"input={folder / 'plan' / f'{name}.json'}", "-rd", f"output={target}"],
+                         capture_output=True, text=True, timeout=600,
+                         env=dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH, TMPDIR=str(private)))
+    assert run.returncode == 0, run.stderr
+    context = Context(name, target, folder / "cdl" / f"{name}.cdl", stick=folder / "stick" / f"{name}.json",
+                      out=folder / "esthold" / name)
+    return [finding.line() for result in decks.run(context) for finding in result.findings]
+
+
 # PLACEMENT
 def test_dice_placement_keeps_every_group_apart(planned, capsys):
     stick = json.loads((planned["case_dice"]["folder"] / "stick" / "case_dice.json").read_text())
@@ -68,13 +94,12 @@ def test_dice_placement_keeps_every_group_apart(planned, capsys):
 
 
 # ROUTING
-@pytest.mark.xfail(strict=True, reason="listed miss plan:case_flop: the router leaves the clock, reset and "
-                                       "pin pad nets sharing room at every width it tries")
-def test_flop_routes_within_thirty_sites(planned, capsys):
+def test_flop_routes_within_its_sites(planned, capsys):
     result = planned["case_flop"]
     report(capsys, (result["out"] + result["err"]).splitlines())
     assert result["code"] == 0, result["err"]
     assert width(result)[1] <= FLOP_SITES
+    assert draw(result, "case_flop") == []
 
 
 def test_dice_routes_with_every_group_apart(planned, capsys):
@@ -83,14 +108,17 @@ def test_dice_routes_with_every_group_apart(planned, capsys):
     assert result["code"] == 0, result["err"]
     routed = json.loads((result["folder"] / "plan" / "case_dice.json").read_text())
     assert all(value["distance"] >= GROUP_SPACING for value in routed["report"]["groups"].values())
+    assert draw(result, "case_dice") == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:case_two_copies: each copy fails as case_flop does")
+@pytest.mark.xfail(strict=True, reason="listed miss plan:case_two_copies: no route up to 30.24 um in runs of "
+                                       "issue 13, with CLK, D, RESET_B and the copies' clock nets sharing room")
 def test_two_copies_route_between_taps(planned, capsys):
     result = planned["case_two_copies"]
     report(capsys, (result["out"] + result["err"]).splitlines())
     assert result["code"] == 0, result["err"]
     assert width(result) is not None
+    assert draw(result, "case_two_copies") == []
 
 
 # THE DICE LATCH

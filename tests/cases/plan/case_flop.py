@@ -1,7 +1,7 @@
 import hdl21 as h
 
 from cells.blocks import COPY_SIZES as SIZES
-from cells.blocks import FlopCore, flop_columns
+from cells.blocks import FlopCore, flop_columns, flop_jogs
 
 
 @h.module
@@ -15,6 +15,7 @@ class case_flop:
 
 module = case_flop
 columns = flop_columns("a")
+jogs = flop_jogs("a")
 groups = {}
 copies = {}
 tracks = {}

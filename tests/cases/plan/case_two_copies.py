@@ -1,7 +1,7 @@
 import hdl21 as h
 
 from cells.blocks import COPY_SIZES as SIZES
-from cells.blocks import FlopCore, flop_columns
+from cells.blocks import FlopCore, flop_columns, flop_jogs
 
 
 @h.module
@@ -20,5 +20,6 @@ copies = {
     copy: [device for column in flop_columns(copy) for device in column]
     for copy in ("a", "b")
 }
+jogs = [*flop_jogs("a"), *flop_jogs("b")]
 groups = {}
 tracks = {}

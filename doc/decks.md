@@ -57,7 +57,7 @@ A test compares the extraction with the netlist that `signoff extract` writes (M
 
 ## Results on our cells
 
-From `make` in issue 8.
+From `make` in issue 8, and again in issue 13 on the cells drawn by the planner of that issue, with the same counts.
 
 | Cell | EH.GS | EH.GR | EH.TAP | EH.GATE | EH.ROW | EH.PIN | EH.NET |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ From `make` in issue 8.
 | `esthold_maj3_1` | no groups | no copies | no copies | 0 | 0 | 0 | no groups |
 | `esthold_dicelat_1` | 0 | no copies | no copies | 0 | 0 | 0 | 0 |
 
-- The least EH.GS distance of the 16 groups of `esthold_dicelat_1` is 4.72 um, for x1_data_b3 (x1(n) data_b3(n)) and x2_data4 (x2(n) data4(n)). Every group's least distance equals the planner's own figure in `build/plan/esthold_dicelat_1.json` to within the plan's rounding.
+- The least EH.GS distance of the 16 groups of `esthold_dicelat_1` is 4.21 um in issue 13 (4.72 um in issue 8, before the latch narrowed from 13.92 to 12.96 um), for x1_data_b3 (x1(n) data_b3(n)) and x2_data4 (x2(n) data4(n)). Every group's least distance equals the planner's own figure in `build/plan/esthold_dicelat_1.json` to within the plan's rounding (`tests/test_decks_nets.py`).
 - Every pin of the three cells has exactly one access point at its worst class, N x 0 y 0, as the planner's count says.
 - No built cell declares storage copies, so EH.GR and EH.TAP have run only on their cases. The first cell with copies is the DMR flip-flop.
 - `esthold check --all` took 12 s for the three cells on this machine, most of it in the two KLayout runs a cell.
@@ -106,13 +106,13 @@ Three `[[fault]]` entries of `signoff/esthold.toml` plant layout faults that the
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| `drains_inside_spacing` | moves the column of `Mcore_ns1` of `esthold_dicelat_1` two places right. The planner still routes it at 13.92 um and puts x1(n) 1.15 um from data_b3(n), while drc and lvs pass | `esthold check` with EH.GS |
-| `storage_nodes_shorted_lvs` | adds a Metal1 strap from x1 to x3 of `esthold_dicelat_1` in the stick step | `lvs` |
+| `drains_inside_spacing` | moves the column of `Mcore_ns1` of `esthold_dicelat_1` two places right. The planner of issue 13 still routes it, at 14.88 um, and puts x1(n) 1.66 um from data_b3(n), while drc and lvs pass | `esthold check` with EH.GS |
+| `storage_nodes_shorted_lvs` | adds a Metal1 strap from x1 to x3 of `esthold_dicelat_1` in the stick step, across the shortest gap between the two nets that no other net comes near | `lvs` |
 | `storage_nodes_shorted_net` | the same patch | `esthold check` with EH.NET |
 
 The fault that opens a guard ring waits for the DMR flip-flop, the first cell with a fenced copy, as row `faults:guard_ring_opened` says.
 
 ## Limits
 
-- The planner's tap column leaves 0.89 um between its ptap and its ntap at the NWell edge, because its contacts sit on every second row. EH.GR closes 0.60 um, so a copy fenced by such columns would fail. The test that holds the planner to 0.60 um is a listed miss (row `plan:tap_column_gap`).
+- The planner's tap column leaves 0.48 um between its ptap and its ntap at the NWell edge, within the 0.60 um that EH.GR closes (`tests/test_plan.py`). EH.GR and EH.TAP have judged tap columns drawn by the planner only where a planning case routes, and `case_two_copies` does not route yet.
 - The decks do not run on the routed block yet (row `decks:block`).
