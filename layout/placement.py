@@ -13,6 +13,10 @@ NMOS_MAX_WIDTH = 740
 PMOS_MAX_WIDTH = 1120
 MIN_WIDTH = 300
 NWELL_EDGE = 1750
+# The row's pSD over the PMOS starts this far up and reaches this far past the cell edge, as in the
+# kit's sg13g2_inv_1.
+ROW_PSD_BOTTOM = 1760
+ROW_PSD_OVERHANG = 70
 RAIL_HALF = 220
 ROW_PITCH = 170
 ROWS = tuple(530 + ROW_PITCH * k for k in range(17))
@@ -82,6 +86,8 @@ class Dimensions:
         self.metal2_area = nm(nm(rules["Mn_d"]))
         self.substrate_tie_to_nwell = rule("NW_e")
         self.psd_enclosure_pwell = rule("pSD_c1")
+        self.psd_width = rule("pSD_a")
+        self.psd_to_ntap = rule("pSD_d1")
         self.half_contact = self.contact // 2
         self.pad = self.contact + 2 * self.poly_enclosure
         self.contact_reach = self.half_contact + self.activ_enclosure
@@ -346,14 +352,19 @@ class Placement:
                 taps.append(xs[index])
 
         # width in sites
+        # A tap column at the cell edge leaves the row's pSD a strip of pSD_a beside its cut, so that the
+        # edge keeps the kit's pSD.
         reach = size.contact_reach + EDGE_MARGIN
+        tap_reach = size.contact_reach + max(EDGE_MARGIN, size.psd_width - ROW_PSD_OVERHANG + size.psd_to_ntap)
         points = [d["x"] for d in diffusions] + taps
         first, last = min(points), max(points)
-        content = last - first + 2 * reach
+        low_reach = tap_reach if first in taps else reach
+        high_reach = tap_reach if last in taps else reach
+        content = last - first + low_reach + high_reach
         width = math.ceil(content / SITE) * SITE
         shift = (width - content) // 2
         shift -= shift % size.grid
-        shift += reach - first
+        shift += low_reach - first
         self.width = width
         self.gates = [x + shift for x in xs]
         for d in diffusions:
@@ -521,12 +532,15 @@ def tap_shapes(placement, x):
     size = placement.size
     half = size.contact_reach
     ptap_top = NWELL_EDGE - size.substrate_tie_to_nwell
-    ntap_bottom = NWELL_EDGE + size.substrate_tie_to_nwell
+    # The pSD of the ptap runs up into the row's pSD far enough to join it at pSD_a, and the cut over the
+    # ntap begins there, so that no pSD strip narrower than pSD_a is left.
+    join = max(NWELL_EDGE + size.substrate_tie_to_nwell - size.psd_to_ntap, ROW_PSD_BOTTOM + size.psd_width)
+    ntap_bottom = join + size.psd_to_ntap
+    left, right = x - half - size.psd_enclosure_pwell, x + half + size.psd_enclosure_pwell
     return dict(
         activ=[(x - half, 0, x + half, ptap_top), (x - half, ntap_bottom, x + half, HEIGHT)],
-        psd_add=(x - half - size.psd_enclosure_pwell, 0, x + half + size.psd_enclosure_pwell, NWELL_EDGE + 10),
-        psd_cut=(x - half - size.psd_enclosure_pwell, ntap_bottom - size.psd_enclosure_pwell,
-                 x + half + size.psd_enclosure_pwell, HEIGHT),
+        psd_add=(left, 0, right, join),
+        psd_cut=[(left, join, right, HEIGHT)],
     )
 
 

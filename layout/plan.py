@@ -264,7 +264,7 @@ def lay_out(placement, stick, rules, tracks, steps):
                   for d in placement.diffusions]
     groups = group_distances(stick["groups"], placement.diffusions)
     psd_add = [t["psd_add"] for t in taps]
-    psd_cut = [t["psd_cut"] for t in taps]
+    psd_cut = [cut for t in taps for cut in t["psd_cut"]]
     activ = front["activ"] + [a for t in taps for a in t["activ"]]
 
     return {

@@ -522,3 +522,26 @@ def test_command_line_writes_plan_and_summary(capsys, tmp_path, plans):
     lines = capsys.readouterr().out.splitlines()
     assert lines == plan.summary(plans["stack2"])
     assert not list(tmp_path.glob(".*.tmp"))
+
+
+# A tap column at the cell edge keeps the row's pSD at the edge, a strip of pSD_a from the row's pSD edge
+# 0.07 um outside the cell to the cut over the ntap.
+def test_tap_columns_at_both_edges_keep_the_row_psd(rules):
+    stick = load("two_inverters")
+    stick["columns"] = [copy.deepcopy(TAP), *stick["columns"], copy.deepcopy(TAP)]
+    result = plan.plan(stick)
+    cuts = sorted(result["psd_cut"])
+    overhang = placement.ROW_PSD_OVERHANG / 1000
+    assert round(cuts[0][0] + overhang, 4) >= rules["pSD_a"]
+    assert round(result["width"] + overhang - cuts[-1][2], 4) >= rules["pSD_a"]
+
+
+def test_tap_column_psd_joins_the_row_psd_at_psd_a(rules):
+    stick = load("two_inverters")
+    stick["columns"].insert(1, copy.deepcopy(TAP))
+    result = plan.plan(stick)
+    (add,), (cut,) = result["psd_add"], result["psd_cut"]
+    assert add[3] == cut[1]
+    assert round(add[3] - placement.ROW_PSD_BOTTOM / 1000, 4) >= rules["pSD_a"]
+    ntap = max(tap_activ(result), key=lambda a: a[1])
+    assert round(ntap[1] - cut[1], 4) >= rules["pSD_d1"]

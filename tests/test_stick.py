@@ -9,7 +9,7 @@ import pytest
 
 from esthold import files
 from esthold.layers import LAYERS
-from layout import plan
+from layout import placement, plan
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "stick"
@@ -162,3 +162,17 @@ def test_failure_removes_the_view_of_an_earlier_run(tmp_path):
     source = CASES / "two_inverters.json"
     result = run_stick(source, target)
     expect_failure(result, target, "not a plan JSON")
+
+
+# The planner's pSD positions for tap columns are the kit row's.
+def test_planner_row_psd_matches_the_kit():
+    kit = db.Layout()
+    kit.read(f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+    cell = kit.cell("sg13g2_inv_1")
+    psd = region(kit, cell, "pSD")
+    psd.merge()
+    upper = [polygon.bbox() for polygon in psd.each() if polygon.bbox().bottom > 1000]
+    assert len(upper) == 1
+    assert upper[0].bottom == placement.ROW_PSD_BOTTOM
+    assert -upper[0].left == placement.ROW_PSD_OVERHANG
+    assert upper[0].bottom - placement.NWELL_EDGE == 10
