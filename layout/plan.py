@@ -287,7 +287,8 @@ def lay_out(placement, stick, rules, tracks, steps):
         "metal2": {net: microns(items) for net, items in sorted(metal2.items())},
         "via1": {net: microns(items) for net, items in sorted(via1.items())},
         "pins": pins,
-        "report": dict(rounds=rounds, room_steps=steps, net_order=("first", "second")[number], metal2_tracks_blocked=blocked, metal2_tracks=total,
+        "report": dict(rounds=rounds, room_steps=steps, net_order=("first", "second")[number],
+                       metal2_tracks_blocked=blocked, metal2_tracks=total,
                        least_access={port: pins[port]["access"] for port in ports}, groups=groups),
     }
 
