@@ -109,7 +109,7 @@ Findings 11 to 15 are the five cases of issue 4 in order. The others come from r
      - The planner found no route for the DICE latch in 442 column orders nor for two flip-flop copies in 544. It allowed one gate net per column, one straight Metal2 track per net and one poly contact height.
      - serious
      - Columns may split their gate, and nets are routed by negotiated congestion on poly, Metal1 and vertical Metal2. Poly contacts come at several heights and gates sit at the kit's contacted pitch.
-     - Planning tests for a flip-flop with reset, the DICE core and two copies with tap columns, each held to its width, in ``tests/test_planning_cases.py``. The router of issue 6 drew both built cells, but none of the three cases routed. In issue 13 the flip-flop copy routes at 11.52 um (24 sites, against 28) with poly jogs between its pass and feedback columns, and the DICE core at 7.68 um. Each is drawn by the stick step and checked by every Esthold deck in the test. The two copies do not route up to 30.24 um, a strict xfail. Open, rows ``review:16`` and ``plan:case_two_copies``.
+     - Planning tests for a flip-flop with reset, the DICE core and two copies with tap columns, each held to its width, in ``tests/test_planning_cases.py``. The router of issue 6 drew both built cells, but none of the three cases routed. In issue 13 the flip-flop copy routes at 11.52 um (24 sites, against 28) with poly jogs between its pass and feedback columns, and the DICE core at 7.68 um. Each is drawn by the stick step and checked by every Esthold deck in the test. The two copies do not route up to 42.72 um, a strict xfail. Open, rows ``review:16`` and ``plan:case_two_copies``.
    * - 17
      - The flow routes Metal2 at an x pitch of 0.42 um and Metal1 at a y pitch of 0.48 um, not at the tech LEF's pitches. A pad placed for the site grid met a track at 1 of 7 x offsets, and y was never tested.
      - serious
@@ -199,7 +199,7 @@ The second change of issue 7 writes each node of the DICE latch through one NMOS
      - A 100 fC strike on the NMOS drain of x1 from 650 to 150 ps before GATE falls, at tt with D held at 0, drags data_b1 low through the open access. data_b1 feeds the next inverter of the data chain, so x2, x3 and x4 are written the wrong way too and the latch closes on four wrong nodes. Six net, drain and value cases upset at tt and five at ss. The benches strike in the hold phase only, so ``dicelat_quiet_errors`` reads 0.
      - serious
      - No data net drives another: data_b1 and data_b3 from D, data2 and data4 each through an inverter of its own on D (26 transistors).
-     - ``tests/test_dicelat.py`` strikes x1, x2, data_b1 and data2 at 0.6, 0.4 and 0.2 ns before GATE falls at both corners. The drawn latch fails it, a strict xfail. The case ``tests/cases/seu/dice_tree.cdl`` with the fix passes it and the transparency test. In issue 7 the planner did not route the fix in six column orders up to 19.2 um, so the drawn cell keeps the chain. Open, row ``review:28``.
+     - ``tests/test_dicelat.py`` strikes x1, x2, data_b1 and data2 at 0.6, 0.4 and 0.2 ns before GATE falls at both corners. The drawn latch fails it, a strict xfail. The case ``tests/cases/seu/dice_tree.cdl`` with the fix passes it and the transparency test. In issue 7 the planner did not route the fix in six column orders up to 19.2 um. In issue 13 the fix is the planning case ``case_dice_tree``, which routes at 20.64 um (78.0 um2, against 48 um2) in the latch's own order and in no narrower order of the study, a strict xfail. The drawn cell keeps the chain. Open, rows ``review:28`` and ``plan:case_dice_tree``.
    * - 29
      - The pair table strikes at 100 fC only. {data_b1, data_b3} and {data2, data4}, both NMOS drains, upset the latch from 140 to 160 fC and are in no group, so EH.GS would not check their distance. Two groups are in only because ss caught them at 100 fC.
      - serious

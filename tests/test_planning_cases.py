@@ -16,14 +16,17 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "plan"
 HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
 KLAYOUT_PATH = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout"
-NAMES = ("case_flop", "case_dice", "case_two_copies")
+NAMES = ("case_flop", "case_dice", "case_two_copies", "case_dice_tree")
 LATCH = "esthold_dicelat_1"
 # The plan's bound for the flip-flop copy, against the kit's 12.96 um for 32 transistors.
 FLOP_SITES = 28
 GROUP_SPACING = 2.00
+# The area goal of the DICE latch with its data inverters.
+DICE_TREE_AREA = 48.0
+HEIGHT = 3.78
 # Widening steps each case tries in CI, as many as its route took in the runs of doc/stick.md. The two
-# copies, a listed miss, try their narrowest placement only, since each failed step costs a minute.
-CASE_ROOM_STEPS = {"case_flop": 6, "case_dice": 5, "case_two_copies": 0}
+# listed misses try their narrowest placement only, since each failed step costs up to a minute.
+CASE_ROOM_STEPS = {"case_flop": 6, "case_dice": 5, "case_two_copies": 0, "case_dice_tree": 0}
 
 
 @pytest.fixture(scope="module")
@@ -111,7 +114,7 @@ def test_dice_routes_with_every_group_apart(planned, capsys):
     assert draw(result, "case_dice") == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:case_two_copies: no route up to 30.24 um in runs of "
+@pytest.mark.xfail(strict=True, reason="listed miss plan:case_two_copies: no route up to 42.72 um in runs of "
                                        "issue 13, with CLK, D, RESET_B and the copies' clock nets sharing room")
 def test_two_copies_route_between_taps(planned, capsys):
     result = planned["case_two_copies"]
@@ -119,6 +122,19 @@ def test_two_copies_route_between_taps(planned, capsys):
     assert result["code"] == 0, result["err"]
     assert width(result) is not None
     assert draw(result, "case_two_copies") == []
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:case_dice_tree: routes at 20.64 um (78.0 um2) at its 21st "
+                                       "placement in a run of issue 13, against 48 um2, and no order of the study "
+                                       "routes narrower")
+def test_dice_tree_routes_within_its_area(planned, capsys):
+    result = planned["case_dice_tree"]
+    report(capsys, (result["out"] + result["err"]).splitlines())
+    assert result["code"] == 0, result["err"]
+    routed = json.loads((result["folder"] / "plan" / "case_dice_tree.json").read_text())
+    assert all(value["distance"] >= GROUP_SPACING for value in routed["report"]["groups"].values())
+    assert draw(result, "case_dice_tree") == []
+    assert width(result)[0] * HEIGHT <= DICE_TREE_AREA
 
 
 # THE DICE LATCH
