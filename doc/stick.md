@@ -175,7 +175,7 @@ On the DICE latch with a data inverter per node (`case_dice_tree`, 26 transistor
 
 | Variant | Result |
 |---|---|
-| the latch's own order, node by node, each pre inverter beside its drive inverter, no jog | no route from 10.56 to 20.16 um, routes at 20.64 um, the committed case |
+| the latch's own order, node by node, each pre inverter beside its drive inverter, no jog | no route from 10.56 to 20.16 um, routes at 20.64 um, the committed case. Drawn by the stick step, it gave no finding in `esthold check` and kept every group 7.78 um apart or more |
 | the core as in `case_dice` with each data inverter beside its access NMOS, jogs ns1 to ps3, ns3 to ps1 and one between two D inverters | no route up to 12.96 um |
 | the best annealed order (drive2, pre2, drive3, na3, na2, ns2, ps3, ps2, ns1, na1, drive1, pre4, out, drive4, na4, ns4 with ps1, ns3 with ps4, jogs pre2 to drive3, drive1 to pre4 and ns3 to ps1) | no route from 11.04 to 13.92 um. At 12.00 um its second net order leaves data_b4 and x3 sharing 2 resources |
 | that order at 150 rounds instead of 60, and with a second Via1 orientation whose Metal1 enclosure runs along y | no route from 11.04 to 13.44 um |
