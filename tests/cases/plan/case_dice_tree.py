@@ -1,16 +1,11 @@
-from pathlib import Path
-
 import hdl21 as h
 
-from cells.blocks import DiceCore, DiceParams, Inv, InvParams
-from esthold.seu.table import read_groups
+from cells.blocks import DiceCore, Inv, InvParams
+from cells.esthold_dicelat_1 import CORE, DATA, L, OUT
+from cells.esthold_dicelat_1 import groups as latch_groups
 
-# Sizes in microns
-L = 0.13
-CORE = DiceParams(store_wn=0.30, store_wp=0.30, access_wn=0.30, l=L)
+# The drawn latch's sizes, and pre inverters of the smallest size
 PRE = InvParams(wn=0.30, wp=0.30, ln=L, lp=L)
-DATA = InvParams(wn=0.42, wp=0.64, ln=L, lp=L)
-OUT = InvParams(wn=0.74, wp=1.12, ln=L, lp=L)
 
 
 # Each data net comes from D through inverters of its own, so that no data net drives another.
@@ -60,7 +55,6 @@ columns = [
     ("Mout_n", "Mout_p"),  # gate x1
 ]
 
-TABLES = Path(__file__).resolve().parents[3] / "doc" / "seu"
-groups = read_groups(TABLES / "esthold_dicelat_1_pairs.md", TABLES / "esthold_dicelat_1_1000fc_pairs.md")
+groups = latch_groups
 copies = {}
 tracks = {}
