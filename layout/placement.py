@@ -455,11 +455,7 @@ def jog_shapes(placement, nmos, pmos, activ):
     The bar keeps Gat_c from every active and sits half way between the places that leave one pad of the
     other two gates of the pair below and above it."""
     size = placement.size
-    where = {}
-    for index, column in enumerate(placement.columns):
-        for side in SIDES:
-            if column.get(side):
-                where[column[side]["device"]] = (index, side)
+    where = device_columns(placement.columns)
     first, second = where[nmos][0], where[pmos][0]
     net = placement.devices[nmos]["g"]
     pair = (first, second)
@@ -492,6 +488,12 @@ def jog_shapes(placement, nmos, pmos, activ):
                         f"no height that keeps Gat_c ({um(size.endcap)} um) from the actives and Gat_b "
                         f"({um(size.poly_space)} um) from the other gates")
     return dict(key=(first, "n"), partner=(second, "p"), net=net, bar=bar, poly=poly)
+
+
+def device_columns(columns):
+    """Device name to its column and side."""
+    return {column[side]["device"]: (index, side) for index, column in enumerate(columns) for side in SIDES
+            if column.get(side)}
 
 
 def activ_of_side(activ, side):

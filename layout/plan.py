@@ -13,7 +13,7 @@ from esthold import tracks as kit_tracks  # noqa: E402
 from esthold.files import write_atomic  # noqa: E402
 from layout.placement import (DRAINS, EDGE_CLEARANCE, HEIGHT, MIN_WIDTH, MODELS, NMOS_MAX_WIDTH,  # noqa: E402
                               PMOS_MAX_WIDTH, RAILS, ROWS, SIDE_TYPE, SIDES, SITE, Dimensions, PlanError,
-                              Placement, front_end, group_distances, microns, nm, um)
+                              Placement, device_columns, front_end, group_distances, microns, nm, um)
 from layout.router import (GeometryError, Grid, Router, RoutingError,  # noqa: E402
                            blocked_by, build_terminals, crowded_gate_lines, pad_candidates, terminal_span)
 from layout.shapes import build_shapes, metal2_blockage  # noqa: E402
@@ -112,11 +112,7 @@ def check(stick):
 
 
 def check_jogs(name, stick):
-    where = {}
-    for index, column in enumerate(stick["columns"]):
-        for side in SIDES:
-            if column.get(side):
-                where[column[side]["device"]] = (index, side)
+    where = device_columns(stick["columns"])
     if not isinstance(stick["jogs"], list):
         raise PlanError(f"{name}: jogs is not a list")
     joined = set()

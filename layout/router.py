@@ -475,7 +475,6 @@ class Router:
         grid = self.grid
         window = info["window"]
         used = set()
-        chosen = {}
         pad = None
         tree = set()
         pending = [("node", v) for v in info["fixed"]] + [("gate", g["key"], g["options"]) for g in info["gates"]]
@@ -498,7 +497,7 @@ class Router:
         else:
             first = pending.pop(0)
             for option in first[2]:
-                starts[option] = (self.cost(option, net), ("gate", first[1]))
+                starts[option] = (self.cost(option, net), None)
         while pending:
             targets = {}
             for number, terminal in enumerate(pending):
@@ -515,19 +514,14 @@ class Router:
                 pad = info["pads"][origin]
                 used.update(pad["resources"])
                 tree.update(pad["nodes"])
-            elif isinstance(origin, tuple):
-                chosen[origin[1]] = path[0]
             starts = {}
-            end = path[-1]
-            terminal = pending.pop(targets[end])
-            if terminal[0] == "gate":
-                chosen[terminal[1]] = end
+            pending.pop(targets[path[-1]])
             used.update(path)
             used.update(e for e in edges if e is not None)
             tree.update(path)
         if pad is None and info["pads"] and (info["fixed"] or info["gates"]):
             raise PlanError(f"{grid.placement.name}: pin {net} has no terminal to join")
-        return dict(used=used, gates=chosen, pad=pad)
+        return dict(used=used, pad=pad)
 
     def search(self, net, tree, starts, targets, window, used=frozenset()):
         grid = self.grid
