@@ -79,7 +79,7 @@ A device column is an object with exactly the keys `n` and `p`. Each is `null` o
 - A tap column is a ptap from the VSS strip to NW_e (0.24 um) below the NWell and an ntap from above it to the VDD strip. Each half reaches its rail's tap strip through its own active, so the column has no contact and no Metal1, and every Metal1 row crosses it. The ptap's pSD runs up into the row's pSD until the two join over pSD_a (0.31 um), and the cut over the ntap starts there, pSD_d1 (0.03 um) below the ntap. The halves are then 0.59 um apart at the NWell edge, within the 0.60 um that EH.GR closes.
 - A tap column at the cell edge sits far enough in that the row's pSD keeps a strip of pSD_a between the edge and the cut, so the edge matches the kit's row (EH.ROW) and abuts a kit cell.
 - The kit's `run_drc.py` (all rule tables but density) passed on `two_inverters` drawn with a tap column at each edge and one between the inverters, in a run of issue 13. It had flagged pSD.a and pSD.b at the join and at the edges before the two rules above.
-- When routing fails in both net orders, the planner adds room in steps of 0.51 um at the contacted, broken and tap joints nearest the middle of the cell, up to 14 steps, and tries again.
+- When routing fails in both net orders, the planner adds room in steps of 0.51 um and tries again, up to 14 steps. Each step adds room to every stretch between tap columns (the whole cell where there is none), at its contacted, broken and tap joints nearest the stretch's middle first.
 
 ## Routing
 
@@ -89,7 +89,7 @@ A device column is an object with exactly the keys `n` and `p`. Each is `null` o
 - The first net order takes the pins first and then the nets from left to right. Where it fails, a second order is tried at the same width before room is added: the nets of the cell module's `order` first, then the nets with the most terminals. A plan reports which order routed it.
 - Each gate gets a poly contact. The router picks its row among the rows that keep the pad Gat_d from every active and Gat_b from every other gate's poly. In a split-gate column the poly is cut half way between the two actives, with the NMOS pad below the cut and the PMOS pad above it. Every gate stays one straight vertical stripe.
 - Poly is a routing layer along a net's own gate. The poly contacts of one gate are linked by the stripe, so a net may enter a gate at one row and leave it at another while Metal1 of another net crosses the stripe between them. Two contacts on one stripe keep Cnt_b, so they sit two rows apart or more, and two pads closer than Gat_b are drawn as one pad. Metal1 crosses poly freely, since the two layers do not conflict.
-- A poly jog joins the NMOS gate of one column to the PMOS gate of its neighbour, as the cell module asks. Its bar runs horizontally in the gap, keeps Gat_c from every active (the EH.GATE rule), and sits half way between the heights that leave one pad of the other two gates of the pair below and above it. The two gates then form one terminal, whose contacts may sit on either stripe, and the other clock crosses the bar in Metal1. A jog between gates of two nets, between columns that are not neighbours, or with no height that keeps Gat_c stops the step with the cell, the columns and the rule.
+- A poly jog joins the NMOS gate of one column to the PMOS gate of its neighbour, as the cell module asks. Its bar runs horizontally in the gap, keeps Gat_c from every active (the EH.GATE rule), and sits half way between the heights that leave one pad of the other two gates of the pair below and above it. The two gates then form one terminal, whose contacts may sit on either stripe, and the other clock crosses the bar in Metal1. A jog between gates of two nets, between columns that are not neighbours, with no height that keeps Gat_c and Gat_b, or closer than Gat_b to another jog stops the step with the cell, the columns and the rule.
 - Pieces of one net closer than the spacing are joined, since the deck counts the gap as a notch. Metal pieces below the minimum area grow in a free direction. Where neither can be done, the router makes the room around that place dearer and routes again.
 - The planner prints how many of the flow's Metal2 tracks the cell blocks, at the worst of the 7 x offsets.
 - A gate line whose four neighbouring diffusions carry contacts holds 6 Metal1 rows between the contact rows. Each net with terminals on both sides of the line takes one of them, and so does each poly contact on the line. The planner stops a placement that needs more before it routes, naming the line and the nets.
