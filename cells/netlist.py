@@ -500,19 +500,13 @@ def check_extras(groups, copies, tracks, devices):
     return out_groups, out_copies, out_tracks
 
 
-def check_routing(jogs, order, devices):
+# The planner's check, run by check_plan, judges the devices and nets that jogs and order name.
+def check_routing(jogs, order):
     out_jogs = []
     for jog in jogs:
         if isinstance(jog, str) or not isinstance(jog, (list, tuple)) or len(jog) != 2:
             raise CellError(f"jog {jog!r}: must be a pair (NMOS device, PMOS device)")
-        for device in jog:
-            if device not in devices:
-                raise CellError(f"jog {jog[0]} {jog[1]}: unknown device {device}")
         out_jogs.append(list(jog))
-    nets = {record[key] for record in devices.values() for key in ("d", "g", "s")}
-    for net in order:
-        if net not in nets:
-            raise CellError(f"order: unknown net {net}")
     return out_jogs, list(order)
 
 
@@ -599,7 +593,7 @@ def netlist_cell(name, cells_dir, out, technology):
     ports, directions, devices = flatten(module)
     stick_columns = build_columns(columns, devices)
     groups, copies, tracks = check_extras(groups, copies, tracks, devices)
-    jogs, order = check_routing(jogs, order, devices)
+    jogs, order = check_routing(jogs, order)
     stick = {
         "cell": name,
         "generator": "cells/netlist.py",

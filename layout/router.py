@@ -186,8 +186,7 @@ def build_terminals(placement, front, grid):
 
     def terminal_key(index_column, side):
         column = placement.columns[index_column]
-        whole = column["n"] and column["p"] and \
-            placement.devices[column["n"]["device"]]["g"] == placement.devices[column["p"]["device"]]["g"]
+        whole = column["n"] and column["p"] and not placement.split(index_column)
         return (index_column, "np") if whole else (index_column, side)
 
     jog_of = {terminal_key(*jog["key"]): jog for jog in front["jogs"]}
