@@ -206,7 +206,7 @@ The second change of issue 7 writes each node of the DICE latch through one NMOS
      - The pair table strikes at 1 pC as well, and a pair that upsets at either charge is a group.
      - The second table, ``doc/seu/esthold_dicelat_1_1000fc_pairs.md``, finds the 30 upsetting cases of the 100 fC table and 6 more, and the cell takes its 16 groups from both, the two data pairs among them. ``tests/test_seu.py`` joins the groups of two tables in both orders. The drawn latch keeps both data pairs 5.74 um apart. Done in issue 7.
    * - 30
-     - At ss, D to Q takes 398 and 498 ps against 283 and 250 ps for ``sg13g2_dlhq_1``, and setup 370 and 380 ps against 60 and 150 ps, since x4 takes D through four inverters and an NMOS passes a weak high.
+     - At ss, the review's probes of the schematic gave D to Q of 398 and 498 ps against 283 and 250 ps for ``sg13g2_dlhq_1``, and setup of 370 and 380 ps against 60 and 150 ps, since x4 takes D through four inverters and an NMOS passes a weak high. The drawn latch's wiring capacitance makes its setup and D to Q larger, and its figures wait for the characteriser.
      - minor
      - The data tree of finding 28 gives 150 and 200 ps setup at ss. The datasheet gives setup and D to Q beside the kit cell's.
      - The characteriser's setup and D-to-Q arcs at both corners against the kit Liberty. Open, row ``review:30``.

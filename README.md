@@ -37,7 +37,7 @@ No release is cut while `signoff/pending` holds a row.
 
 | Cell | Function | Views built |
 |---|---|---|
-| `esthold_celem2_1` | dual-input inverting C-element with weak keeper, sized in `doc/sizing/celem2_keeper.md`, 4.80 um wide | CDL, GDS, LEF with antenna areas |
+| `esthold_celem2_1` | dual-input inverting C-element with weak keeper, sized in `doc/sizing/celem2_keeper.md`, 4.32 um wide | CDL, GDS, LEF with antenna areas |
 | `esthold_maj3_1` | three-input majority voter, Y = AB + BC + CA, 4.80 um wide | CDL, GDS, LEF with antenna areas |
 | `esthold_dicelat_1` | DICE latch, transparent while GATE is high, pins as `sg13g2_dlhq_1`, 22 transistors, 12.96 um wide | CDL, GDS, LEF with antenna areas, pair tables, quiet bench on the extracted netlist |
 
